@@ -1,0 +1,42 @@
+* ---------------------------------------------------------------------------
+* kologfilter.spice  class-AB log-domain Butterworth low-pass, top level
+* ---------------------------------------------------------------------------
+* Estimated wire loads sit on the nets between blocks (MIM stand-ins of
+* 30 to 80 fF from routing estimates), until the core is drawn and extracted.
+
+.subckt kologfilter vdd vss iin outp outn iptat en init c5 c4 c3 c2 c1 c0 cal_en ramp_rst cmp
+
+* ---------------------------------------------------------------------------
+* Bias
+* ---------------------------------------------------------------------------
+xdac   vdd vss en init iptat c5 c4 c3 c2 c1 c0 pb nb iramp icmp  kf_dac
+
+* ---------------------------------------------------------------------------
+* Filter core
+* ---------------------------------------------------------------------------
+xsplit vdd vss pb nb iin ul ur                                   kf_split
+xinteg vdd vss pb nb ul ur a1l a1r                               kf_integ
+xdiff  vdd vss pb nb a1l a1r outp outn                           kf_diff
+
+* ---------------------------------------------------------------------------
+* Calibration replica
+* ---------------------------------------------------------------------------
+xrep   vdd vss cal_en ramp_rst iramp ramp vhi                    kf_replica
+xcomp  vdd vss cal_en ramp vhi icmp cmp                          kf_comp
+
+* ---------------------------------------------------------------------------
+* Wire loads
+* ---------------------------------------------------------------------------
+xwpb   pb    vss  sky130_fd_pr__cap_mim_m3_1  w=6   l=6       $ 80 fF, bias line across the core
+xwnb   nb    vss  sky130_fd_pr__cap_mim_m3_1  w=6   l=6       $ 80 fF
+xwin   iin   vss  sky130_fd_pr__cap_mim_m3_1  w=4   l=4       $ 40 fF
+xwul   ul    vss  sky130_fd_pr__cap_mim_m3_1  w=3.5 l=3.5     $ 30 fF
+xwur   ur    vss  sky130_fd_pr__cap_mim_m3_1  w=3.5 l=3.5     $ 30 fF
+xwal   a1l   vss  sky130_fd_pr__cap_mim_m3_1  w=3.5 l=3.5     $ 30 fF
+xwar   a1r   vss  sky130_fd_pr__cap_mim_m3_1  w=3.5 l=3.5     $ 30 fF
+xwop   outp  vss  sky130_fd_pr__cap_mim_m3_1  w=4   l=4       $ 40 fF
+xwon   outn  vss  sky130_fd_pr__cap_mim_m3_1  w=4   l=4       $ 40 fF
+xwrr   iramp vss  sky130_fd_pr__cap_mim_m3_1  w=3.5 l=3.5     $ 30 fF
+xwcm   icmp  vss  sky130_fd_pr__cap_mim_m3_1  w=3.5 l=3.5     $ 30 fF
+
+.ends kologfilter

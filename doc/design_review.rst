@@ -1,0 +1,226 @@
+===========================
+kologfilter design review
+===========================
+
+1. Findings
+===========
+
+The plan was reviewed before design work by reviewers who had no part in it,
+who worked concrete cases by hand from the kit's model files. A second reading
+of the plan and the specification added cases S1 to S3. The table gives each
+failing case, its severity, the fix, and the test or run that covers it now.
+"Not covered yet" means that no run of the project shows the fix. Section 2
+holds the review of the changes made to the plan during the first cut.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 10 30 30 25
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - R1
+     - serious
+     - ss_cold at 1.62 V. Two stacked pfet VSG and a sink need 1.7 to 2.0 V.
+     - Each branch of kf_integ holds one pfet VSG between a current source
+       and a sink. The state nodes sit 0.2 to 0.3 V below vdd, their level
+       copies one VSG lower.
+     - ``make characterise`` (VSG at three corners); response, distortion
+       and ripple at ss_cold in every ``signoff run``. The forced 8 I_Q
+       operating point at ss_cold is not covered yet.
+   * - R2
+     - serious
+     - Shot noise at I_Q = I_f gives 57.7 dB.
+     - I_Q = 2 I_f, so full scale is 8 I_f. The level-copy sinks of kf_integ
+       were enlarged to 64 um^2 after they were found to dominate.
+     - noise bench at every corner, which prints the three largest device
+       contributions (at tt the class-AB level-copy sinks of kf_integ, about
+       100 to 130 pA each).
+   * - R3
+     - serious
+     - Bias lines take 9 to 140 us to slew after en, so the first bits see a
+       low ramp current.
+     - The iptat diode stays biased while en is low, init boosts pb and nb
+       during the start window, and iramp has its own branch from the DAC
+       sum. The first cut still read bit 5 wrongly at ss_cold and ff_hot
+       (codes 31 and 32 in place of about 59 and 9), because the replica's
+       reset level is set up only by a rising edge of ramp_rst, and that
+       edge came with en while iramp was still settling. The start window is
+       now 24 cycles, with ramp_rst armed for its last 4 (section 2, C5).
+     - response and powerup at every corner (codes 52, 26 and 5 at ss_cold,
+       tt and ff_hot), which print the ramp slope after each release
+       (benches/releases.ctl). pb and nb settle in 12 to 36 us.
+   * - R4
+     - serious
+     - A lagging ramp line biases the ramp mean when the code changes at the
+       start of a ramp.
+     - The code changes at the first edge of a 4-cycle reset. The iramp line
+       settles to 0.1 % in 1.2 to 1.4 us after a code step.
+     - ``make logic-test`` (all 64 targets with a DAC lag), response at
+       ff_hot.
+   * - R5
+     - serious
+     - A reset through a weak-inversion diode leaves 19 mV at release.
+     - See kf_replica. The ramp residue at release is measured by the
+       ``comp-delay`` make target.
+     - response and powerup print the residue at each release. At tt it is
+       -2.2 to +0.4 mV, well above the 0.15 mV aimed at, so the fix is not
+       met yet (cutoff_mismatch in signoff/pending).
+   * - R6
+     - serious
+     - A comparator at 50 nA has about 2 us of delay.
+     - kf_comp runs near 2 uA during calibration and the ramp ratio k is
+       raised for its delay.
+     - comp_delay runs at three corners (design notes).
+   * - R7
+     - serious
+     - A pfet_01v8 input pair leaves saturation at ss_cold.
+     - See kf_comp.
+     - comp_delay common-mode sweep at ss_cold and ff_hot (design notes).
+   * - R8
+     - serious
+     - A 100 um^2 pair has 0.83 mV of mismatch, so the cutoff budget reaches
+       7.9 %.
+     - Exponential devices are 96 um^2 in this first cut (0.6 mV), short of
+       the 275 um^2 of the plan, because their gate capacitance loads the
+       level copies at 90 nA.
+     - cutoff_mismatch, 16 samples at tt, on the schematic, which misses
+       (signoff/pending). Not on the extracted core yet.
+   * - R9
+     - serious
+     - A code forced through the logic never reaches the DAC in .ac and
+       .noise.
+     - Benches drive code and cal_en through sky130_fd_sc_hd__mux2_1 cells
+       set by alter.
+     - Every bench prints ``code`` and ``code_at_analysis`` and stops with an
+       error when they differ (benches/calibrate.ctl).
+   * - R10
+     - serious
+     - The log slope of the 64:1 reference differs from that of the core.
+     - The threshold pair runs at the core's densities.
+     - ``make characterise``; the model comparison is not built yet.
+   * - R11
+     - minor
+     - A gated clock never samples en low, so done stays high.
+     - en clears done and the clock gate asynchronously.
+     - ``make logic-test`` (en low after done, during a ramp and during the
+       start window).
+   * - R12
+     - minor
+     - ff_hot needs 0.74 to 0.81 of nominal, near the DAC floor.
+     - The nominal code is 27 for n = 2.2 measured at the operating density.
+     - Code printed by every bench at ff_hot. The crossing runs are not done
+       yet.
+   * - R13
+     - minor
+     - A 2 ms tone with the clock running is about 80,000 steps.
+     - The bench clock has exactly 140 pulses, and tones run after
+       calibration with the clock stopped.
+     - Wall time of the whole ``signoff run`` is recorded in the README.
+   * - S1
+     - serious
+     - The cutoff rows are judged on the schematic, so 0.3 pF of wiring on
+       each drawn state node goes unseen.
+     - A configuration of kind analog for the drawn core, with both cutoff
+       rows on the extracted netlist.
+     - Not built yet: the core is not drawn (signoff/pending).
+   * - S2
+     - serious
+     - A reset buffer's offset adds to the cutoff error, and the budget at
+       0 C is about 10 % worse than at 27 C.
+     - See kf_replica for how the reset level is reached. The budget is to
+       be redone at 0 C.
+     - cutoff_mismatch at ss_cold. The budget at 0 C is not redone yet.
+   * - S3
+     - serious
+     - alterparam and reset redraw the mismatch sample, so the analysis does
+       not run on the calibrated circuit.
+     - Benches force the code with alter on DC sources and never reset.
+     - Every bench reads the delvto of one exponential device after
+       calibration and at the analysis, and stops with an error if it moved.
+
+2. Review of the changes to the plan
+====================================
+
+The changes made during the first cut (n = 2.2 and I_f = 90 nA, the level-copy
+core, the 24-cycle start window, 96 um^2 exponential devices, the imaged
+replica nodes, nb made from pb) were reviewed by one reviewer who saw only the
+specification, the original plan and a list of the changes, and who ran no
+simulation. The table gives each finding.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 10 30 30 25
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix or reason for none
+     - Covered by
+   * - C1
+     - serious
+     - A 2.7 mV comparator offset is 1.14 % of cutoff sigma (1.25 % at 0 C),
+       so 3 sigma plus the 1.3 % residue reaches 6.65 %.
+     - None yet. The comparator must be sized for 1 mV or auto-zeroed.
+     - cutoff_mismatch (missed, signoff/pending).
+   * - C2
+     - serious
+     - The core's translinear currents follow the nb chain, which the ramp
+       never sees, so nb mismatch moves the cutoff by about twice its own
+       error.
+     - None yet. The ramp current is to be taken from a copy of nb.
+     - cutoff_mismatch (missed, signoff/pending).
+   * - C3
+     - serious
+     - Each state node balances a pb source against nb sinks, and the
+       leftover current is uncalibrated damping, 1.7 % of cutoff sigma.
+     - None yet. Larger sources and sinks, or level copies at a lower
+       current.
+     - cutoff_mismatch (missed, signoff/pending).
+   * - C4
+     - serious
+     - The supply current scales with I_f, which rose from 55 to 90 nA, so
+       the count reaches 3.9 uA before cascode bias branches.
+     - None yet. Measured 5.3 uA at tt.
+     - powerup, row supply_current (missed, signoff/pending).
+   * - C5
+     - serious
+     - With the 24-cycle start window done comes at 141 us, and a last-bit
+       step leaves 0.7 to 0.9 % of output error at 150 us.
+     - The DC output does not depend on I_f (gain 1), so the last code step
+       moves it by much less than 1 %. Measured settling ends with done.
+     - powerup, row calibration_time (140.5 us at worst, met).
+   * - C6
+     - serious
+     - The 64:1 threshold pair spans 1.9 to 120 nA per square, outside the
+       flat log-slope range, and k = 5/3 is 1 % low for a 270 ns delay.
+     - The cutoff was centred over the corners by the DAC unit (iptat/96)
+       and a 1.7 % smaller ramp capacitor. Two stacked 8:1 pairs are not
+       built yet.
+     - response at every corner (24.10, 24.67 and 25.93 kHz at ss_cold, tt
+       and ff_hot).
+   * - C7
+     - minor
+     - The ramp capacitor sits on vss while vhi follows vdd, so supply
+       movement during a ramp shifts the crossing.
+     - None yet. No bench runs calibration with ripple.
+     - Not covered yet.
+   * - C8
+     - minor
+     - At full-scale peaks the class-AB devices and readers carry about
+       124 nA per square, beyond the flat log-slope range.
+     - None yet.
+     - distortion at every corner (row thd missed at ff_hot, signoff/pending).
+   * - C9
+     - minor
+     - ss_cold needed code 59 of 63, leaving 3.3 % of trim range.
+     - The DAC unit is now iptat/96, so the codes are 52, 26 and 5.
+     - response at every corner.
+   * - C10
+     - minor
+     - The iramp line has 3 us, not 4, to settle after a code step.
+     - kf_dac measured 1.2 to 1.4 us to 0.1 % on iramp after a code step.
+     - ``make logic-test`` with a lagging DAC model; the kf_dac line
+       measurements in the design notes.

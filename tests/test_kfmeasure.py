@@ -1,0 +1,177 @@
+# ---------------------------------------------------------------------------
+# test_kfmeasure.py  known-answer tests of the measurement script
+# ---------------------------------------------------------------------------
+import math
+import pathlib
+import sys
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1] / "scripts"))
+import kfmeasure  # noqa: E402
+
+CASES = pathlib.Path(__file__).resolve().parent / "cases"
+
+
+def write_table(path, time, *values):
+    columns = []
+    for value in values:
+        columns += [time, value]
+    np.savetxt(path, np.column_stack(columns))
+    return path
+
+
+# ---------------------------------------------------------------------------
+# Tones
+# ---------------------------------------------------------------------------
+def test_tone_amplitude_known():
+    time = np.sort(np.random.default_rng(1).uniform(0, 1e-3, 6000))
+    value = 0.3 + 2.0 * np.sin(2 * math.pi * 5e3 * time + 0.4) + 0.5 * np.cos(2 * math.pi * 25e3 * time)
+    five, twenty_five = kfmeasure.fit_tones(time, value, [5e3, 25e3])
+    assert five == pytest.approx(2.0, rel=5e-3)
+    assert twenty_five == pytest.approx(0.5, rel=5e-3)
+
+
+def test_thd_known_answer():
+    time = np.linspace(0, 4e-3, 8001)
+    phase = 2 * math.pi * 1e3 * time
+    value = np.sin(phase) + 0.01 * np.sin(2 * phase) + 0.005 * np.sin(3 * phase + 1.0)
+    expected = 20 * math.log10(math.hypot(0.01, 0.005))
+    assert kfmeasure.thd_dbc(time, value, 1e3) == pytest.approx(expected, abs=0.05)
+
+
+def test_thd_catches_doubled_harmonic():
+    time = np.linspace(0, 4e-3, 8001)
+    phase = 2 * math.pi * 1e3 * time
+    single = kfmeasure.thd_dbc(time, np.sin(phase) + 0.01 * np.sin(3 * phase), 1e3)
+    double = kfmeasure.thd_dbc(time, np.sin(phase) + 0.02 * np.sin(3 * phase), 1e3)
+    assert double - single == pytest.approx(20 * math.log10(2), abs=0.05)
+
+
+def test_gain_sign_and_factor():
+    time = np.linspace(0, 1e-3, 5001)
+    source = np.sin(2 * math.pi * 25e3 * time)
+    assert kfmeasure.gain_db(time, source, 0.5 * source, 25e3) == pytest.approx(-6.0206, abs=0.01)
+    assert kfmeasure.gain_db(time, source, -0.5 * source, 25e3) == pytest.approx(-6.0206, abs=0.01)
+    assert kfmeasure.gain_db(time, source, 2 * source, 25e3) == pytest.approx(6.0206, abs=0.01)
+
+
+def test_system_command_prints_corner_over_passband(tmp_path, capsys):
+    time = np.linspace(0, 1e-3, 20001)
+    source = np.sin(2 * math.pi * 5e3 * time) + np.sin(2 * math.pi * 25e3 * time)
+    response = 0.98 * np.sin(2 * math.pi * 5e3 * time) + 0.98 * 0.7079 * np.sin(2 * math.pi * 25e3 * time - 1.5)
+    table = write_table(tmp_path / "tones.txt", time, source, response)
+    assert kfmeasure.main(["system", str(table)]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.strip().split("\n"))
+    assert float(printed["gain_fc_db"]) == pytest.approx(20 * math.log10(0.7079), abs=0.01)
+    assert float(printed["gain_pass_db"]) == pytest.approx(20 * math.log10(0.98), abs=0.01)
+
+
+# ---------------------------------------------------------------------------
+# Settling
+# ---------------------------------------------------------------------------
+def test_settle_time_known():
+    time = np.linspace(0, 200e-6, 20001)
+    value = 1.0 - np.exp(-time / 10e-6)
+    # exp(-t/tau) = 0.01 at t = tau ln 100
+    assert kfmeasure.settle_time(time, value, 1.0, 0.01) == pytest.approx(10e-6 * math.log(100), rel=2e-3)
+
+
+def test_settle_time_from_both_sides():
+    time = np.linspace(0, 100e-6, 10001)
+    rising = 1.0 - np.exp(-time / 5e-6)
+    falling = 1.0 + np.exp(-time / 8e-6)
+    assert kfmeasure.settle_time(time, rising, 1.0, 0.01) < kfmeasure.settle_time(time, falling, 1.0, 0.01)
+    assert kfmeasure.settle_time(time, falling, 1.0, 0.01) == pytest.approx(8e-6 * math.log(100), rel=2e-3)
+
+
+def test_settle_time_late_excursion_counts():
+    time = np.linspace(0, 100e-6, 10001)
+    value = np.ones_like(time)
+    value[(time > 60e-6) & (time < 61e-6)] = 1.5
+    assert kfmeasure.settle_time(time, value, 1.0, 0.01) == pytest.approx(61e-6, abs=0.02e-6)
+
+
+def test_never_settling_fails():
+    time = np.linspace(0, 10e-6, 101)
+    with pytest.raises(kfmeasure.MeasureError):
+        kfmeasure.settle_time(time, time, 0.0, 1e-9)
+
+
+# ---------------------------------------------------------------------------
+# Bad input
+# ---------------------------------------------------------------------------
+def test_missing_table_fails(tmp_path):
+    assert kfmeasure.main(["distortion", str(tmp_path / "absent.txt")]) == 2
+
+
+def test_garbled_table_fails():
+    assert kfmeasure.main(["distortion", str(CASES / "garbled_table.txt")]) == 2
+
+
+def test_short_table_fails():
+    assert kfmeasure.main(["distortion", str(CASES / "short_table.txt")]) == 2
+
+
+def test_wrong_column_count_fails(tmp_path):
+    time = np.linspace(0, 1e-3, 100)
+    table = write_table(tmp_path / "one.txt", time, time)
+    assert kfmeasure.main(["system", str(table)]) == 2
+
+
+def test_settle_command_relative_band(tmp_path, capsys):
+    time = np.linspace(0, 250e-6, 25001)
+    value = 400e-9 * (1.0 - np.exp(-np.maximum(time - 130e-6, 0) / 4e-6)) * (time > 130e-6)
+    table = write_table(tmp_path / "settle.txt", time, value)
+    assert kfmeasure.main(["settle", str(table), "--relative", "0.01"]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.strip().split("\n"))
+    assert float(printed["settle_us"]) == pytest.approx(130 + 4 * math.log(100), abs=0.05)
+
+
+def test_settle_counts_calibration_done(tmp_path, capsys):
+    time = np.linspace(0, 250e-6, 2501)
+    value = np.full_like(time, 400e-9)
+    table = write_table(tmp_path / "flat.txt", time, value)
+    done = tmp_path / "done.txt"
+    done.write_text("1.41e-04\n")
+    assert kfmeasure.main(["settle", str(table), "--done", str(done)]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.strip().split("\n"))
+    assert float(printed["settle_us"]) == pytest.approx(141.0, abs=1e-6)
+
+
+def test_settle_garbled_done_fails(tmp_path):
+    time = np.linspace(0, 250e-6, 2501)
+    table = write_table(tmp_path / "flat.txt", time, np.ones_like(time))
+    done = tmp_path / "done.txt"
+    done.write_text("failed\n")
+    assert kfmeasure.main(["settle", str(table), "--done", str(done)]) == 2
+    assert kfmeasure.main(["settle", str(table), "--done", str(tmp_path / "absent.txt")]) == 2
+
+
+# ---------------------------------------------------------------------------
+# Noise contributions
+# ---------------------------------------------------------------------------
+def test_noise_top_known_answer(capsys):
+    assert kfmeasure.main(["noise-top", str(CASES / "noise_totals.txt")]) == 0
+    lines = capsys.readouterr().out.strip().split("\n")
+    figures = dict(line.split(" = ") for line in lines if " = " in line)
+    assert float(figures["noise_top1_pa"]) == pytest.approx(200.0)
+    assert float(figures["noise_top2_pa"]) == pytest.approx(150.0)
+    assert float(figures["noise_top3_pa"]) == pytest.approx(120.0)
+    assert "xs1l1" in lines[1] and "xg1l" in lines[3] and "xk1l" in lines[5]
+
+
+def test_noise_top_either_order():
+    forward = {"a": 3.0, "b": 1.0, "c": 2.0, "d": 0.5}
+    backward = dict(reversed(list(forward.items())))
+    assert kfmeasure.largest(forward, 3) == kfmeasure.largest(backward, 3) == [("a", 3.0), ("c", 2.0), ("b", 1.0)]
+
+
+def test_noise_top_garbled_fails(tmp_path):
+    garbled = tmp_path / "totals.txt"
+    garbled.write_text("onoise_total.m.x1 = not-a-number\n")
+    assert kfmeasure.main(["noise-top", str(garbled)]) == 2
+    empty = tmp_path / "empty.txt"
+    empty.write_text("inoise_total = 1e-10\n")
+    assert kfmeasure.main(["noise-top", str(empty)]) == 2
