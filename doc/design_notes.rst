@@ -95,9 +95,9 @@ is 1.7 % smaller than a core capacitor, and the DAC unit is iptat/96. Both
 were set from response runs at the three corners so that the calibrated
 cutoff is centred over them.
 
-The ``comp-delay`` make target runs benches/comp_delay.sp. Its scratch runs
-at the three corners (schematic, ideal 90 nA sinks, a 22 us ramp window) gave
-the figures below.
+The ``comp-delay`` make target runs benches/comp_delay.sp through
+``signoff sim`` at each corner (schematic, bench sinks of 90 nA, a 22 us ramp
+window). Its runs on this tree gave the figures below.
 
 .. list-table::
    :header-rows: 1
@@ -109,26 +109,26 @@ the figures below.
      - Comparator current (uA)
      - Idle current (nA)
    * - tt
-     - 16.79
-     - 272
-     - 459
+     - 16.53
+     - 275
+     - 468
      - 1.98
      - 19.0
    * - ss_cold
-     - 15.91
-     - 267
-     - 451
+     - 17.40
+     - 273
+     - 422
      - 1.94
      - 15.9
    * - ff_hot
-     - 18.27
-     - 275
-     - 623
-     - 2.03
-     - 26.4
+     - 16.08
+     - 271
+     - 666
+     - 2.02
+     - 26.2
 
 The reset residue misses its 0.15 mV aim, and 12 mismatch samples of the
-comparator (tt) gave 2.7 mV of offset sigma against the 1 mV aimed at. Both
+comparator alone (tt, scratch decks) gave 2.7 mV of offset sigma against the 1 mV aimed at. Both
 feed the cutoff_mismatch row, which is listed in signoff/pending. The tail
 current of the comparator stays within 880 to 893 nA for a common mode of
 0.2 to 0.8 V at ss_cold and ff_hot, but at ff_hot the input pair leaves
@@ -156,7 +156,8 @@ Gain 7 % high in the core
   gain over the three corners.
 
 Sinks dominated the noise
-  With ideal level-copy sinks the dynamic range rose from 60.2 to 67.1 dB, so
+  In scratch runs of the core with ideal bias lines (schematic), ideal
+  level-copy sinks raised the dynamic range from 60.2 to 67.1 dB, so
   the 16 um^2 sinks' flicker noise dominated. A 2 x 2 stack of the unit sink
   changed the copy current by several percent, because the kit's threshold
   depends on length, and raised the peaking. The nb line and all its

@@ -199,7 +199,8 @@ simulation. The table gives each finding.
      - The cutoff was centred over the corners by the DAC unit (iptat/96)
        and a 1.7 % smaller ramp capacitor. Two stacked 8:1 pairs are not
        built yet.
-     - response at every corner (24.10, 24.67 and 25.93 kHz at ss_cold, tt
+     - response at every corner in the sign-off run, schematic (24.10, 24.67
+       and 25.93 kHz at ss_cold, tt
        and ff_hot).
    * - C7
      - minor

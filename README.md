@@ -40,8 +40,8 @@ clock and not on C, n or temperature.
 
 ## 2. Results
 
-The figures below come from one whole `signoff run signoff/kologfilter.toml`
-on this tree (schematic with estimated wire loads, kit corner models, the
+The figures below come from the whole `signoff run signoff/kologfilter.toml`
+that `.ci/run` made in a fresh clone of this tree (schematic with estimated wire loads, kit corner models, the
 logic in d_cosim through Verilator). No block is drawn yet, so no figure is
 from an extracted layout. Worst means the worst over the three corners, or
 over the mismatch samples where the row has them.
@@ -52,7 +52,7 @@ over the mismatch samples where the row has them.
 | Cutoff, 16 mismatch samples | 23.5 to 26.5 kHz | 22.66 to 26.51 kHz | tt | missed |
 | Passband gain at 1 kHz | -0.5 to 0.5 dB | 0.12 dB | ff_hot | met |
 | THD at full scale, 1 kHz | -40 dBc max | -40.0 dBc | ff_hot | met, no margin |
-| Supply rejection, 8 mismatch samples | 40 dB min | 39.6 dB | tt | missed |
+| Supply rejection, 8 mismatch samples per corner | 40 dB min | 39.6 dB | tt sample 3 | missed (2 of 24) |
 | Dynamic range (.noise estimate) | 60 dB min | 62.2 dB | ff_hot | met |
 | Calibration and settling | 150 us max | 140.5 us | ss_cold | met |
 | Supply current after calibration | 4 uA max | 5.18 uA | tt | missed |
@@ -63,7 +63,9 @@ over the mismatch samples where the row has them.
 The calibrated codes are 52, 26 and 5 at ss_cold, tt and ff_hot. The model,
 the logic's bench, reset test and flow rows are not built yet. Every unmet row
 and unbuilt part is listed with its reason in signoff/pending. The whole run
-took 17 minutes of wall time on 8 cores.
+took 14.3 minutes of wall time on 8 cores. Single bench runs took 84 to
+152 s each in that run, with eight running at once, which is more than the
+60 s aimed at. The longest are the tone benches (distortion and system).
 
 ## 3. Use
 
