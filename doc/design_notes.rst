@@ -128,8 +128,8 @@ window). Its runs on this tree gave the figures below.
      - 26.2
 
 The reset residue misses its 0.15 mV aim, and 12 mismatch samples of the
-comparator alone (tt, scratch decks) gave 2.7 mV of offset sigma against the 1 mV aimed at. Both
-feed the cutoff_mismatch row, which is listed in signoff/pending. The tail
+comparator alone (tt, scratch decks) gave 2.7 mV of offset sigma against the
+1 mV aimed at. Both feed the cutoff_mismatch row, which is listed in signoff/pending. The tail
 current of the comparator stays within 880 to 893 nA for a common mode of
 0.2 to 0.8 V at ss_cold and ff_hot, but at ff_hot the input pair leaves
 saturation below about 0.30 V, just above the low-node image of 0.26 V.

@@ -65,8 +65,8 @@ holds the review of the changes made to the plan during the first cut.
      - A reset through a weak-inversion diode leaves 19 mV at release.
      - See kf_replica. The ramp residue at release is measured by the
        ``comp-delay`` make target.
-     - response and powerup print the residue at each release. At tt it is
-       -2.2 to +0.4 mV, well above the 0.15 mV aimed at, so the fix is not
+     - response and powerup print the residue at each release. A
+       ``signoff sim`` of response at tt (schematic) gave -2.2 to +0.4 mV, well above the 0.15 mV aimed at, so the fix is not
        met yet (cutoff_mismatch in signoff/pending).
    * - R6
      - serious
@@ -200,8 +200,7 @@ simulation. The table gives each finding.
        and a 1.7 % smaller ramp capacitor. Two stacked 8:1 pairs are not
        built yet.
      - response at every corner in the sign-off run, schematic (24.10, 24.67
-       and 25.93 kHz at ss_cold, tt
-       and ff_hot).
+       and 25.93 kHz at ss_cold, tt and ff_hot).
    * - C7
      - minor
      - The ramp capacitor sits on vss while vhi follows vdd, so supply

@@ -41,8 +41,8 @@ clock and not on C, n or temperature.
 ## 2. Results
 
 The figures below come from the whole `signoff run signoff/kologfilter.toml`
-that `.ci/run` made in a fresh clone of this tree (schematic with estimated wire loads, kit corner models, the
-logic in d_cosim through Verilator). No block is drawn yet, so no figure is
+that `.ci/run` made in a fresh clone of this tree (schematic with estimated
+wire loads, kit corner models, the logic in d_cosim through Verilator). No block is drawn yet, so no figure is
 from an extracted layout. Worst means the worst over the three corners, or
 over the mismatch samples where the row has them.
 
