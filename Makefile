@@ -6,7 +6,7 @@ PYTHON   ?= python3
 SIGNOFF  ?= signoff
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all build sim test unit signoff characterise comp-delay dac-lines clean
+.PHONY: all build sim test unit signoff characterise comp-delay dac-lines layout layout-plots clean
 
 all: build
 
@@ -31,11 +31,32 @@ unit:
 
 test: build unit logic-test signoff
 
-signoff: build
+signoff: build layout
 	@status=0; for config in $(CONFIGS); do \
 	  echo "signoff run $$config"; \
 	  $(SIGNOFF) run $$config || status=1; \
 	done; exit $$status
+
+# ---------------------------------------------------------------------------
+# Layout of the drawn core, GDS in build/layout
+# ---------------------------------------------------------------------------
+MAGIC      ?= magic
+MAGICRC    ?= $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+KLAYOUT_PY ?= $(PYTHON_EXE)
+DRAWN      := $(basename $(notdir $(filter-out layout/common.tcl,$(wildcard layout/*.tcl))))
+
+layout: $(DRAWN:%=build/layout/%.gds)
+
+build/layout/%.gds: layout/%.tcl layout/common.tcl
+	@mkdir -p build/layout
+	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) $< $@ > build/layout/$*.log 2>&1
+	@test -s $@ || { echo "no GDS from $<, see build/layout/$*.log"; exit 1; }
+
+layout-plots: layout
+	@mkdir -p doc/plots
+	for block in $(DRAWN); do \
+	  $(KLAYOUT_PY) scripts/layout_plot.py build/layout/$$block.gds doc/plots/$${block}_layout.png || exit 1; \
+	done
 
 # ---------------------------------------------------------------------------
 # Design runs, results recorded in doc/design_notes.rst
