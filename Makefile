@@ -49,6 +49,7 @@ layout: $(DRAWN:%=build/layout/%.gds)
 
 build/layout/%.gds: layout/%.tcl layout/common.tcl
 	@mkdir -p build/layout
+	@rm -f $@
 	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) $< $@ > build/layout/$*.log 2>&1
 	@test -s $@ || { echo "no GDS from $<, see build/layout/$*.log"; exit 1; }
 

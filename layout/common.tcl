@@ -92,23 +92,21 @@ proc half_height {model w nf} {
 # ---------------------------------------------------------------------------
 # Each helper returns the points (x y) where a stub leaves the device.
 
-proc drain_points {name} {
+proc stripe_points {name first} {
     global device
     set d $device($name)
     set y [expr {[dict get $d y] + [dict get $d finger] / 2.0 - 0.25}]
     set points {}
-    foreach {x -} [dict get $d stripes] { via1 $x $y; lappend points [list $x $y] }
+    set stripes [dict get $d stripes]
+    for {set k $first} {$k < [llength $stripes]} {incr k 2} {
+        set x [lindex $stripes $k]
+        via1 $x $y
+        lappend points [list $x $y]
+    }
     return $points
 }
-
-proc source_points {name} {
-    global device
-    set d $device($name)
-    set y [expr {[dict get $d y] + [dict get $d finger] / 2.0 - 0.25}]
-    set points {}
-    foreach {- x} [dict get $d stripes] { via1 $x $y; lappend points [list $x $y] }
-    return $points
-}
+proc drain_points {name} { return [stripe_points $name 0] }
+proc source_points {name} { return [stripe_points $name 1] }
 
 # The top gate contacts are joined by one m1 bar that runs out past the
 # last stripe, where the stub leaves clear of the source stripe.
