@@ -78,6 +78,19 @@ proc place {name model w l nf x y} {
         gate_y [expr {$y + $finger / 2.0 + $gate_offset($kind)}]]
 }
 
+# place_cap NAME W L X Y: one MIM cell centred on its m3 plate. The
+# generator's size limits are raised to the schematic's plate. Its top
+# plate is contacted over 5 % of its side only, because Magic counts the
+# m4 over the whole plate as 84 aF/um^2 to the bottom plate (0.4 pF on a
+# 10 pF capacitor) on top of the kit's capacitor model.
+proc place_cap {name w l x y} {
+    set llx [on_grid [expr {$x - $w / 2.0 - 0.93}]]
+    set lly [on_grid [expr {$y - $l / 2.0 - 0.2}]]
+    box values $llx $lly $llx $lly
+    magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 $name \
+        w $w l $l wmax $w lmax $l ccov 5
+}
+
 # Half sizes of a device cell with its well, for row planning
 proc half_width {l nf} {
     return [expr {$nf * ($l + 0.29) / 2.0 + 0.57 + 0.3}]
@@ -159,7 +172,9 @@ proc stub {channel net points} {
     foreach point $points { lappend stubs($channel,$net) $point }
 }
 
-proc finish_wiring {channels nets ports left} {
+# reach is a dict of net -> {x top} for spines that leave the rows, for
+# example to a capacitor above them; an empty x keeps the spine on the left.
+proc finish_wiring {channels nets ports left {reach {}}} {
     global stubs track_pitch trunk_width stub_width spine_width spine_pitch
     set trunk_y [dict create]
 
@@ -190,10 +205,17 @@ proc finish_wiring {channels nets ports left} {
         set ys [dict get $trunk_y $net]
         set port [expr {[lsearch -exact $ports $net] >= 0}]
         if {[llength $ys] < 2 && !$port} { continue }
-        set x [expr {$left - 2.0 - $index * $spine_pitch}]
+        set x ""
+        set top [tcl::mathfunc::max {*}$ys]
+        if {[dict exists $reach $net]} {
+            lassign [dict get $reach $net] x top
+        }
+        if {$x eq ""} {
+            set x [expr {$left - 2.0 - $index * $spine_pitch}]
+            incr index
+        }
         dict set spine_x $net $x
         set bottom [tcl::mathfunc::min {*}$ys]
-        set top [tcl::mathfunc::max {*}$ys]
         if {$port} { set top [expr {$top + 1.0}] }
         rect m4 [expr {$x - $spine_width / 2}] [expr {$bottom - 0.3}] \
             [expr {$x + $spine_width / 2}] [expr {$top + 0.3}]
@@ -203,7 +225,6 @@ proc finish_wiring {channels nets ports left} {
                 [on_grid [expr {$x + 0.2}]] [on_grid [expr {$top + 0.2}]]
             label $net c m4
         }
-        incr index
     }
 
     foreach key [array names trunk] {
@@ -211,6 +232,7 @@ proc finish_wiring {channels nets ports left} {
         lassign $trunk($key) x1 x2 y
         if {[dict exists $spine_x $net]} {
             set x1 [expr {min($x1, [dict get $spine_x $net])}]
+            set x2 [expr {max($x2, [dict get $spine_x $net])}]
         }
         rect m3 [expr {$x1 - 0.3}] [expr {$y - $trunk_width / 2}] \
             [expr {$x2 + 0.3}] [expr {$y + $trunk_width / 2}]
@@ -226,7 +248,7 @@ proc finish_wiring {channels nets ports left} {
 # channel bases. A body equal to the source is tied in li1; an nfet body on
 # vss is the substrate; any other body is wired from its ring.
 proc draw_rows {sizes rows} {
-    global device_gap row_gap track_pitch
+    global device_gap row_gap track_pitch rows_top
     foreach line $sizes {
         lassign $line name model w l nf
         set size($name) [list $model $w $l $nf]
@@ -268,7 +290,8 @@ proc draw_rows {sizes rows} {
         }
         set base [expr {$y + $top}]
         lappend channels [llength $channels] $base
-        set y_floor [expr {$base + ([llength $used] + 1) * $track_pitch + $row_gap}]
+        set rows_top [expr {$base + ([llength $used] + 1) * $track_pitch}]
+        set y_floor [expr {$rows_top + $row_gap}]
     }
     return $channels
 }
