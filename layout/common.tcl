@@ -176,6 +176,10 @@ proc stub {channel net points} {
 # example to a capacitor above them; an empty x keeps the spine on the left.
 proc finish_wiring {channels nets ports left {reach {}}} {
     global stubs track_pitch trunk_width stub_width spine_width spine_pitch
+    foreach key [array names stubs] {
+        set net [lindex [split $key ,] 1]
+        if {[lsearch -exact $nets $net] < 0} { error "net $net has no trunk" }
+    }
     set trunk_y [dict create]
 
     # trunks in each channel
