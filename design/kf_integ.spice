@@ -28,28 +28,42 @@ xc2r  v2r  vdd  sky130_fd_pr__cap_mim_m3_1  w=70.56 l=70.56      $ 10 pF
 * ---------------------------------------------------------------------------
 xs1l1  v1l  pb   vdd  vdd  sky130_fd_pr__pfet_01v8  w=16 l=4    as=4.64 ad=4.64 ps=32.6 pd=32.6  $ I_f for g copy
 xs1l2  v1l  pb   vdd  vdd  sky130_fd_pr__pfet_01v8  w=16 l=4    as=4.64 ad=4.64 ps=32.6 pd=32.6  $ I_f for a copy
-xg1l   g1l  g1l  v1l  v1l  sky130_fd_pr__pfet_01v8  w=24 l=4    as=6.96 ad=6.96 ps=48.6 pd=48.6  $ exponential unit, 15 nA/sq
+xg1l_a g1l  g1l  v1l  v1l  sky130_fd_pr__pfet_01v8  w=12 l=4    as=3.48 ad=3.48 ps=24.6 pd=24.6  $ exponential unit, 15 nA/sq
+xg1l_b g1l  g1l  v1l  v1l  sky130_fd_pr__pfet_01v8  w=12 l=4    as=3.48 ad=3.48 ps=24.6 pd=24.6  $ second half, drawn as two fingers
 xk1lu  g1l  nb   k1l  vss  sky130_fd_pr__nfet_01v8  w=6  l=1    as=1.74 ad=1.74 ps=12.6 pd=12.6  $ cascode half, 24x the aspect
 xk1l   k1l  nb   vss  vss  sky130_fd_pr__nfet_01v8  w=4  l=16   as=1.16 ad=1.16 ps=8.6  pd=8.6   $ I_f sink, 64 um^2 against flicker
-xa1l   a1l  a1l  v1l  v1l  sky130_fd_pr__pfet_01v8  w=80 l=0.5  as=23.2 ad=23.2 ps=160.6 pd=160.6 $ 0.24 V above g copy at I_f
+xa1l1  a1l  a1l  v1l  v1l  sky130_fd_pr__pfet_01v8  w=16 l=0.5  as=4.64 ad=4.64 ps=32.6 pd=32.6   $ five fingers, 0.24 V above g copy at I_f
+xa1l2  a1l  a1l  v1l  v1l  sky130_fd_pr__pfet_01v8  w=16 l=0.5  as=4.64 ad=4.64 ps=32.6 pd=32.6   $ finger
+xa1l3  a1l  a1l  v1l  v1l  sky130_fd_pr__pfet_01v8  w=16 l=0.5  as=4.64 ad=4.64 ps=32.6 pd=32.6   $ finger
+xa1l4  a1l  a1l  v1l  v1l  sky130_fd_pr__pfet_01v8  w=16 l=0.5  as=4.64 ad=4.64 ps=32.6 pd=32.6   $ finger
+xa1l5  a1l  a1l  v1l  v1l  sky130_fd_pr__pfet_01v8  w=16 l=0.5  as=4.64 ad=4.64 ps=32.6 pd=32.6   $ finger
 xj1lu  a1l  nb   j1l  vss  sky130_fd_pr__nfet_01v8  w=6  l=1    as=1.74 ad=1.74 ps=12.6 pd=12.6  $ cascode half, 24x the aspect
 xj1l   j1l  nb   vss  vss  sky130_fd_pr__nfet_01v8  w=4  l=16   as=1.16 ad=1.16 ps=8.6  pd=8.6   $ I_f sink, 64 um^2 against flicker
-xe1l   vss  g2l  v1l  v1l  sky130_fd_pr__pfet_01v8  w=24 l=4    as=6.96 ad=6.96 ps=48.6 pd=48.6  $ I_f x2L/x1L
-xb1l   v1l  a1r  vdd  vdd  sky130_fd_pr__pfet_01v8  w=24 l=4    as=6.96 ad=6.96 ps=48.6 pd=48.6  $ class-AB term x1R
+xe1l_a vss  g2l  v1l  v1l  sky130_fd_pr__pfet_01v8  w=12 l=4    as=3.48 ad=3.48 ps=24.6 pd=24.6  $ I_f x2L/x1L
+xe1l_b vss  g2l  v1l  v1l  sky130_fd_pr__pfet_01v8  w=12 l=4    as=3.48 ad=3.48 ps=24.6 pd=24.6  $ second half, drawn as two fingers
+xb1l_a v1l  a1r  vdd  vdd  sky130_fd_pr__pfet_01v8  w=12 l=4    as=3.48 ad=3.48 ps=24.6 pd=24.6  $ class-AB term x1R
+xb1l_b v1l  a1r  vdd  vdd  sky130_fd_pr__pfet_01v8  w=12 l=4    as=3.48 ad=3.48 ps=24.6 pd=24.6  $ second half, drawn as two fingers
 
 * ---------------------------------------------------------------------------
 * Node 1R
 * ---------------------------------------------------------------------------
 xs1r1  v1r  pb   vdd  vdd  sky130_fd_pr__pfet_01v8  w=16 l=4    as=4.64 ad=4.64 ps=32.6 pd=32.6  $ I_f for g copy
 xs1r2  v1r  pb   vdd  vdd  sky130_fd_pr__pfet_01v8  w=16 l=4    as=4.64 ad=4.64 ps=32.6 pd=32.6  $ I_f for a copy
-xg1r   g1r  g1r  v1r  v1r  sky130_fd_pr__pfet_01v8  w=24 l=4    as=6.96 ad=6.96 ps=48.6 pd=48.6  $ exponential unit
+xg1r_a g1r  g1r  v1r  v1r  sky130_fd_pr__pfet_01v8  w=12 l=4    as=3.48 ad=3.48 ps=24.6 pd=24.6  $ exponential unit
+xg1r_b g1r  g1r  v1r  v1r  sky130_fd_pr__pfet_01v8  w=12 l=4    as=3.48 ad=3.48 ps=24.6 pd=24.6  $ second half, drawn as two fingers
 xk1ru  g1r  nb   k1r  vss  sky130_fd_pr__nfet_01v8  w=6  l=1    as=1.74 ad=1.74 ps=12.6 pd=12.6  $ cascode half, 24x the aspect
 xk1r   k1r  nb   vss  vss  sky130_fd_pr__nfet_01v8  w=4  l=16   as=1.16 ad=1.16 ps=8.6  pd=8.6   $ I_f sink, 64 um^2 against flicker
-xa1r   a1r  a1r  v1r  v1r  sky130_fd_pr__pfet_01v8  w=80 l=0.5  as=23.2 ad=23.2 ps=160.6 pd=160.6 $ class-AB level copy
+xa1r1  a1r  a1r  v1r  v1r  sky130_fd_pr__pfet_01v8  w=16 l=0.5  as=4.64 ad=4.64 ps=32.6 pd=32.6   $ class-AB level copy
+xa1r2  a1r  a1r  v1r  v1r  sky130_fd_pr__pfet_01v8  w=16 l=0.5  as=4.64 ad=4.64 ps=32.6 pd=32.6   $ finger
+xa1r3  a1r  a1r  v1r  v1r  sky130_fd_pr__pfet_01v8  w=16 l=0.5  as=4.64 ad=4.64 ps=32.6 pd=32.6   $ finger
+xa1r4  a1r  a1r  v1r  v1r  sky130_fd_pr__pfet_01v8  w=16 l=0.5  as=4.64 ad=4.64 ps=32.6 pd=32.6   $ finger
+xa1r5  a1r  a1r  v1r  v1r  sky130_fd_pr__pfet_01v8  w=16 l=0.5  as=4.64 ad=4.64 ps=32.6 pd=32.6   $ finger
 xj1ru  a1r  nb   j1r  vss  sky130_fd_pr__nfet_01v8  w=6  l=1    as=1.74 ad=1.74 ps=12.6 pd=12.6  $ cascode half, 24x the aspect
 xj1r   j1r  nb   vss  vss  sky130_fd_pr__nfet_01v8  w=4  l=16   as=1.16 ad=1.16 ps=8.6  pd=8.6   $ I_f sink, 64 um^2 against flicker
-xe1r   vss  g2r  v1r  v1r  sky130_fd_pr__pfet_01v8  w=24 l=4    as=6.96 ad=6.96 ps=48.6 pd=48.6  $ I_f x2R/x1R
-xb1r   v1r  a1l  vdd  vdd  sky130_fd_pr__pfet_01v8  w=24 l=4    as=6.96 ad=6.96 ps=48.6 pd=48.6  $ class-AB term x1L
+xe1r_a vss  g2r  v1r  v1r  sky130_fd_pr__pfet_01v8  w=12 l=4    as=3.48 ad=3.48 ps=24.6 pd=24.6  $ I_f x2R/x1R
+xe1r_b vss  g2r  v1r  v1r  sky130_fd_pr__pfet_01v8  w=12 l=4    as=3.48 ad=3.48 ps=24.6 pd=24.6  $ second half, drawn as two fingers
+xb1r_a v1r  a1l  vdd  vdd  sky130_fd_pr__pfet_01v8  w=12 l=4    as=3.48 ad=3.48 ps=24.6 pd=24.6  $ class-AB term x1L
+xb1r_b v1r  a1l  vdd  vdd  sky130_fd_pr__pfet_01v8  w=12 l=4    as=3.48 ad=3.48 ps=24.6 pd=24.6  $ second half, drawn as two fingers
 
 * ---------------------------------------------------------------------------
 * Node 2L
@@ -57,15 +71,23 @@ xb1r   v1r  a1l  vdd  vdd  sky130_fd_pr__pfet_01v8  w=24 l=4    as=6.96 ad=6.96 
 xs2l1  v2l  pb   vdd  vdd  sky130_fd_pr__pfet_01v8  w=16 l=4    as=4.64 ad=4.64 ps=32.6 pd=32.6  $ I_f for g copy
 xs2l2  v2l  pb   vdd  vdd  sky130_fd_pr__pfet_01v8  w=16 l=4    as=4.64 ad=4.64 ps=32.6 pd=32.6  $ I_f for a copy
 xd2l   v2l  pb   vdd  vdd  sky130_fd_pr__pfet_01v8  w=22.63 l=4 as=6.56 ad=6.56 ps=46 pd=46      $ damping b1 I_f, b1 = sqrt(2)
-xg2l   g2l  g2l  v2l  v2l  sky130_fd_pr__pfet_01v8  w=24 l=4    as=6.96 ad=6.96 ps=48.6 pd=48.6  $ exponential unit
+xg2l_a g2l  g2l  v2l  v2l  sky130_fd_pr__pfet_01v8  w=12 l=4    as=3.48 ad=3.48 ps=24.6 pd=24.6  $ exponential unit
+xg2l_b g2l  g2l  v2l  v2l  sky130_fd_pr__pfet_01v8  w=12 l=4    as=3.48 ad=3.48 ps=24.6 pd=24.6  $ second half, drawn as two fingers
 xk2lu  g2l  nb   k2l  vss  sky130_fd_pr__nfet_01v8  w=6  l=1    as=1.74 ad=1.74 ps=12.6 pd=12.6  $ cascode half, 24x the aspect
 xk2l   k2l  nb   vss  vss  sky130_fd_pr__nfet_01v8  w=4  l=16   as=1.16 ad=1.16 ps=8.6  pd=8.6   $ I_f sink, 64 um^2 against flicker
-xa2l   a2l  a2l  v2l  v2l  sky130_fd_pr__pfet_01v8  w=80 l=0.5  as=23.2 ad=23.2 ps=160.6 pd=160.6 $ class-AB level copy
+xa2l1  a2l  a2l  v2l  v2l  sky130_fd_pr__pfet_01v8  w=16 l=0.5  as=4.64 ad=4.64 ps=32.6 pd=32.6   $ class-AB level copy
+xa2l2  a2l  a2l  v2l  v2l  sky130_fd_pr__pfet_01v8  w=16 l=0.5  as=4.64 ad=4.64 ps=32.6 pd=32.6   $ finger
+xa2l3  a2l  a2l  v2l  v2l  sky130_fd_pr__pfet_01v8  w=16 l=0.5  as=4.64 ad=4.64 ps=32.6 pd=32.6   $ finger
+xa2l4  a2l  a2l  v2l  v2l  sky130_fd_pr__pfet_01v8  w=16 l=0.5  as=4.64 ad=4.64 ps=32.6 pd=32.6   $ finger
+xa2l5  a2l  a2l  v2l  v2l  sky130_fd_pr__pfet_01v8  w=16 l=0.5  as=4.64 ad=4.64 ps=32.6 pd=32.6   $ finger
 xj2lu  a2l  nb   j2l  vss  sky130_fd_pr__nfet_01v8  w=6  l=1    as=1.74 ad=1.74 ps=12.6 pd=12.6  $ cascode half, 24x the aspect
 xj2l   j2l  nb   vss  vss  sky130_fd_pr__nfet_01v8  w=4  l=16   as=1.16 ad=1.16 ps=8.6  pd=8.6   $ I_f sink, 64 um^2 against flicker
-xf2l   vss  g1r  v2l  v2l  sky130_fd_pr__pfet_01v8  w=24 l=4    as=6.96 ad=6.96 ps=48.6 pd=48.6  $ b0 term I_f x1R/x2L
-xu2l   vss  gul  v2l  v2l  sky130_fd_pr__pfet_01v8  w=24 l=4    as=6.96 ad=6.96 ps=48.6 pd=48.6  $ a0 term I_f uL/x2L
-xb2l   v2l  a2r  vdd  vdd  sky130_fd_pr__pfet_01v8  w=24 l=4    as=6.96 ad=6.96 ps=48.6 pd=48.6  $ class-AB term x2R
+xf2l_a vss  g1r  v2l  v2l  sky130_fd_pr__pfet_01v8  w=12 l=4    as=3.48 ad=3.48 ps=24.6 pd=24.6  $ b0 term I_f x1R/x2L
+xf2l_b vss  g1r  v2l  v2l  sky130_fd_pr__pfet_01v8  w=12 l=4    as=3.48 ad=3.48 ps=24.6 pd=24.6  $ second half, drawn as two fingers
+xu2l_a vss  gul  v2l  v2l  sky130_fd_pr__pfet_01v8  w=12 l=4    as=3.48 ad=3.48 ps=24.6 pd=24.6  $ a0 term I_f uL/x2L
+xu2l_b vss  gul  v2l  v2l  sky130_fd_pr__pfet_01v8  w=12 l=4    as=3.48 ad=3.48 ps=24.6 pd=24.6  $ second half, drawn as two fingers
+xb2l_a v2l  a2r  vdd  vdd  sky130_fd_pr__pfet_01v8  w=12 l=4    as=3.48 ad=3.48 ps=24.6 pd=24.6  $ class-AB term x2R
+xb2l_b v2l  a2r  vdd  vdd  sky130_fd_pr__pfet_01v8  w=12 l=4    as=3.48 ad=3.48 ps=24.6 pd=24.6  $ second half, drawn as two fingers
 
 * ---------------------------------------------------------------------------
 * Node 2R
@@ -73,37 +95,57 @@ xb2l   v2l  a2r  vdd  vdd  sky130_fd_pr__pfet_01v8  w=24 l=4    as=6.96 ad=6.96 
 xs2r1  v2r  pb   vdd  vdd  sky130_fd_pr__pfet_01v8  w=16 l=4    as=4.64 ad=4.64 ps=32.6 pd=32.6  $ I_f for g copy
 xs2r2  v2r  pb   vdd  vdd  sky130_fd_pr__pfet_01v8  w=16 l=4    as=4.64 ad=4.64 ps=32.6 pd=32.6  $ I_f for a copy
 xd2r   v2r  pb   vdd  vdd  sky130_fd_pr__pfet_01v8  w=22.63 l=4 as=6.56 ad=6.56 ps=46 pd=46      $ damping b1 I_f
-xg2r   g2r  g2r  v2r  v2r  sky130_fd_pr__pfet_01v8  w=24 l=4    as=6.96 ad=6.96 ps=48.6 pd=48.6  $ exponential unit
+xg2r_a g2r  g2r  v2r  v2r  sky130_fd_pr__pfet_01v8  w=12 l=4    as=3.48 ad=3.48 ps=24.6 pd=24.6  $ exponential unit
+xg2r_b g2r  g2r  v2r  v2r  sky130_fd_pr__pfet_01v8  w=12 l=4    as=3.48 ad=3.48 ps=24.6 pd=24.6  $ second half, drawn as two fingers
 xk2ru  g2r  nb   k2r  vss  sky130_fd_pr__nfet_01v8  w=6  l=1    as=1.74 ad=1.74 ps=12.6 pd=12.6  $ cascode half, 24x the aspect
 xk2r   k2r  nb   vss  vss  sky130_fd_pr__nfet_01v8  w=4  l=16   as=1.16 ad=1.16 ps=8.6  pd=8.6   $ I_f sink, 64 um^2 against flicker
-xa2r   a2r  a2r  v2r  v2r  sky130_fd_pr__pfet_01v8  w=80 l=0.5  as=23.2 ad=23.2 ps=160.6 pd=160.6 $ class-AB level copy
+xa2r1  a2r  a2r  v2r  v2r  sky130_fd_pr__pfet_01v8  w=16 l=0.5  as=4.64 ad=4.64 ps=32.6 pd=32.6   $ class-AB level copy
+xa2r2  a2r  a2r  v2r  v2r  sky130_fd_pr__pfet_01v8  w=16 l=0.5  as=4.64 ad=4.64 ps=32.6 pd=32.6   $ finger
+xa2r3  a2r  a2r  v2r  v2r  sky130_fd_pr__pfet_01v8  w=16 l=0.5  as=4.64 ad=4.64 ps=32.6 pd=32.6   $ finger
+xa2r4  a2r  a2r  v2r  v2r  sky130_fd_pr__pfet_01v8  w=16 l=0.5  as=4.64 ad=4.64 ps=32.6 pd=32.6   $ finger
+xa2r5  a2r  a2r  v2r  v2r  sky130_fd_pr__pfet_01v8  w=16 l=0.5  as=4.64 ad=4.64 ps=32.6 pd=32.6   $ finger
 xj2ru  a2r  nb   j2r  vss  sky130_fd_pr__nfet_01v8  w=6  l=1    as=1.74 ad=1.74 ps=12.6 pd=12.6  $ cascode half, 24x the aspect
 xj2r   j2r  nb   vss  vss  sky130_fd_pr__nfet_01v8  w=4  l=16   as=1.16 ad=1.16 ps=8.6  pd=8.6   $ I_f sink, 64 um^2 against flicker
-xf2r   vss  g1l  v2r  v2r  sky130_fd_pr__pfet_01v8  w=24 l=4    as=6.96 ad=6.96 ps=48.6 pd=48.6  $ b0 term I_f x1L/x2R
-xu2r   vss  gur  v2r  v2r  sky130_fd_pr__pfet_01v8  w=24 l=4    as=6.96 ad=6.96 ps=48.6 pd=48.6  $ a0 term I_f uR/x2R
-xb2r   v2r  a2l  vdd  vdd  sky130_fd_pr__pfet_01v8  w=24 l=4    as=6.96 ad=6.96 ps=48.6 pd=48.6  $ class-AB term x2L
+xf2r_a vss  g1l  v2r  v2r  sky130_fd_pr__pfet_01v8  w=12 l=4    as=3.48 ad=3.48 ps=24.6 pd=24.6  $ b0 term I_f x1L/x2R
+xf2r_b vss  g1l  v2r  v2r  sky130_fd_pr__pfet_01v8  w=12 l=4    as=3.48 ad=3.48 ps=24.6 pd=24.6  $ second half, drawn as two fingers
+xu2r_a vss  gur  v2r  v2r  sky130_fd_pr__pfet_01v8  w=12 l=4    as=3.48 ad=3.48 ps=24.6 pd=24.6  $ a0 term I_f uR/x2R
+xu2r_b vss  gur  v2r  v2r  sky130_fd_pr__pfet_01v8  w=12 l=4    as=3.48 ad=3.48 ps=24.6 pd=24.6  $ second half, drawn as two fingers
+xb2r_a v2r  a2l  vdd  vdd  sky130_fd_pr__pfet_01v8  w=12 l=4    as=3.48 ad=3.48 ps=24.6 pd=24.6  $ class-AB term x2L
+xb2r_b v2r  a2l  vdd  vdd  sky130_fd_pr__pfet_01v8  w=12 l=4    as=3.48 ad=3.48 ps=24.6 pd=24.6  $ second half, drawn as two fingers
 
 * ---------------------------------------------------------------------------
 * Input level nodes
 * ---------------------------------------------------------------------------
 xsul1  ul   pb   vdd  vdd  sky130_fd_pr__pfet_01v8  w=16 l=4    as=4.64 ad=4.64 ps=32.6 pd=32.6  $ I_f for g copy
 xsul2  ul   pb   vdd  vdd  sky130_fd_pr__pfet_01v8  w=16 l=4    as=4.64 ad=4.64 ps=32.6 pd=32.6  $ I_f for a copy
-xgul   gul  gul  ul   ul   sky130_fd_pr__pfet_01v8  w=24 l=4    as=6.96 ad=6.96 ps=48.6 pd=48.6  $ exponential unit
+xgul_a gul  gul  ul   ul   sky130_fd_pr__pfet_01v8  w=12 l=4    as=3.48 ad=3.48 ps=24.6 pd=24.6  $ exponential unit
+xgul_b gul  gul  ul   ul   sky130_fd_pr__pfet_01v8  w=12 l=4    as=3.48 ad=3.48 ps=24.6 pd=24.6  $ second half, drawn as two fingers
 xkulu  gul  nb   kul  vss  sky130_fd_pr__nfet_01v8  w=6  l=1    as=1.74 ad=1.74 ps=12.6 pd=12.6  $ cascode half, 24x the aspect
 xkul   kul  nb   vss  vss  sky130_fd_pr__nfet_01v8  w=4  l=16   as=1.16 ad=1.16 ps=8.6  pd=8.6   $ I_f sink, 64 um^2 against flicker
-xaul   aul  aul  ul   ul   sky130_fd_pr__pfet_01v8  w=80 l=0.5  as=23.2 ad=23.2 ps=160.6 pd=160.6 $ class-AB level copy
+xaul1  aul  aul  ul   ul   sky130_fd_pr__pfet_01v8  w=16 l=0.5  as=4.64 ad=4.64 ps=32.6 pd=32.6   $ class-AB level copy
+xaul2  aul  aul  ul   ul   sky130_fd_pr__pfet_01v8  w=16 l=0.5  as=4.64 ad=4.64 ps=32.6 pd=32.6   $ finger
+xaul3  aul  aul  ul   ul   sky130_fd_pr__pfet_01v8  w=16 l=0.5  as=4.64 ad=4.64 ps=32.6 pd=32.6   $ finger
+xaul4  aul  aul  ul   ul   sky130_fd_pr__pfet_01v8  w=16 l=0.5  as=4.64 ad=4.64 ps=32.6 pd=32.6   $ finger
+xaul5  aul  aul  ul   ul   sky130_fd_pr__pfet_01v8  w=16 l=0.5  as=4.64 ad=4.64 ps=32.6 pd=32.6   $ finger
 xjulu  aul  nb   jul  vss  sky130_fd_pr__nfet_01v8  w=6  l=1    as=1.74 ad=1.74 ps=12.6 pd=12.6  $ cascode half, 24x the aspect
 xjul   jul  nb   vss  vss  sky130_fd_pr__nfet_01v8  w=4  l=16   as=1.16 ad=1.16 ps=8.6  pd=8.6   $ I_f sink, 64 um^2 against flicker
-xbul   ul   aul  vdd  vdd  sky130_fd_pr__pfet_01v8  w=24 l=4    as=6.96 ad=6.96 ps=48.6 pd=48.6  $ carries uL, sunk by kf_split
+xbul_a ul   aul  vdd  vdd  sky130_fd_pr__pfet_01v8  w=12 l=4    as=3.48 ad=3.48 ps=24.6 pd=24.6  $ carries uL, sunk by kf_split
+xbul_b ul   aul  vdd  vdd  sky130_fd_pr__pfet_01v8  w=12 l=4    as=3.48 ad=3.48 ps=24.6 pd=24.6  $ second half, drawn as two fingers
 
 xsur1  ur   pb   vdd  vdd  sky130_fd_pr__pfet_01v8  w=16 l=4    as=4.64 ad=4.64 ps=32.6 pd=32.6  $ I_f for g copy
 xsur2  ur   pb   vdd  vdd  sky130_fd_pr__pfet_01v8  w=16 l=4    as=4.64 ad=4.64 ps=32.6 pd=32.6  $ I_f for a copy
-xgur   gur  gur  ur   ur   sky130_fd_pr__pfet_01v8  w=24 l=4    as=6.96 ad=6.96 ps=48.6 pd=48.6  $ exponential unit
+xgur_a gur  gur  ur   ur   sky130_fd_pr__pfet_01v8  w=12 l=4    as=3.48 ad=3.48 ps=24.6 pd=24.6  $ exponential unit
+xgur_b gur  gur  ur   ur   sky130_fd_pr__pfet_01v8  w=12 l=4    as=3.48 ad=3.48 ps=24.6 pd=24.6  $ second half, drawn as two fingers
 xkuru  gur  nb   kur  vss  sky130_fd_pr__nfet_01v8  w=6  l=1    as=1.74 ad=1.74 ps=12.6 pd=12.6  $ cascode half, 24x the aspect
 xkur   kur  nb   vss  vss  sky130_fd_pr__nfet_01v8  w=4  l=16   as=1.16 ad=1.16 ps=8.6  pd=8.6   $ I_f sink, 64 um^2 against flicker
-xaur   aur  aur  ur   ur   sky130_fd_pr__pfet_01v8  w=80 l=0.5  as=23.2 ad=23.2 ps=160.6 pd=160.6 $ class-AB level copy
+xaur1  aur  aur  ur   ur   sky130_fd_pr__pfet_01v8  w=16 l=0.5  as=4.64 ad=4.64 ps=32.6 pd=32.6   $ class-AB level copy
+xaur2  aur  aur  ur   ur   sky130_fd_pr__pfet_01v8  w=16 l=0.5  as=4.64 ad=4.64 ps=32.6 pd=32.6   $ finger
+xaur3  aur  aur  ur   ur   sky130_fd_pr__pfet_01v8  w=16 l=0.5  as=4.64 ad=4.64 ps=32.6 pd=32.6   $ finger
+xaur4  aur  aur  ur   ur   sky130_fd_pr__pfet_01v8  w=16 l=0.5  as=4.64 ad=4.64 ps=32.6 pd=32.6   $ finger
+xaur5  aur  aur  ur   ur   sky130_fd_pr__pfet_01v8  w=16 l=0.5  as=4.64 ad=4.64 ps=32.6 pd=32.6   $ finger
 xjuru  aur  nb   jur  vss  sky130_fd_pr__nfet_01v8  w=6  l=1    as=1.74 ad=1.74 ps=12.6 pd=12.6  $ cascode half, 24x the aspect
 xjur   jur  nb   vss  vss  sky130_fd_pr__nfet_01v8  w=4  l=16   as=1.16 ad=1.16 ps=8.6  pd=8.6   $ I_f sink, 64 um^2 against flicker
-xbur   ur   aur  vdd  vdd  sky130_fd_pr__pfet_01v8  w=24 l=4    as=6.96 ad=6.96 ps=48.6 pd=48.6  $ carries uR, sunk by kf_split
+xbur_a ur   aur  vdd  vdd  sky130_fd_pr__pfet_01v8  w=12 l=4    as=3.48 ad=3.48 ps=24.6 pd=24.6  $ carries uR, sunk by kf_split
+xbur_b ur   aur  vdd  vdd  sky130_fd_pr__pfet_01v8  w=12 l=4    as=3.48 ad=3.48 ps=24.6 pd=24.6  $ second half, drawn as two fingers
 
 .ends kf_integ

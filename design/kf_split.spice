@@ -36,19 +36,18 @@ xmrc  ur   cn   mr   vss  sky130_fd_pr__nfet_01v8_lvt  w=16 l=1    as=4.64 ad=4.
 xf1   vdd  gs   s    vss  sky130_fd_pr__nfet_01v8_lvt  w=20 l=1    as=5.8  ad=5.8  ps=40.6 pd=40.6  $ follower, I_Q
 xf2   vdd  gs   s    vss  sky130_fd_pr__nfet_01v8_lvt  w=20 l=1    as=5.8  ad=5.8  ps=40.6 pd=40.6  $ follower, I_Q
 
-xq1   gs   pb   vdd  vdd  sky130_fd_pr__pfet_01v8      w=16 l=4    as=4.64 ad=4.64 ps=32.6 pd=32.6  $ I_Q = 2 I_f
-xq2   gs   pb   vdd  vdd  sky130_fd_pr__pfet_01v8      w=16 l=4    as=4.64 ad=4.64 ps=32.6 pd=32.6
-xrf   gs   gs   sr   vss  sky130_fd_pr__nfet_01v8_lvt  w=20 l=1    as=5.8  ad=5.8  ps=40.6 pd=40.6  $ follower replica, same density
-xrb   xr   xr   sr   sr   sky130_fd_pr__pfet_01v8_lvt  w=16 l=8    as=4.64 ad=4.64 ps=32.6 pd=32.6  $ b replica
-xra   xr   xr   vss  vss  sky130_fd_pr__nfet_01v8_lvt  w=16 l=8    as=4.64 ad=4.64 ps=32.6 pd=32.6  $ a replica
+xq1   gs   pb   vdd  vdd  sky130_fd_pr__pfet_01v8      w=16 l=4    as=4.64 ad=4.64 ps=32.6 pd=32.6  $ I_f, the replica runs at half the output density
+xrf   gs   gs   sr   vss  sky130_fd_pr__nfet_01v8_lvt  w=10 l=1    as=2.9  ad=2.9  ps=20.6 pd=20.6  $ follower replica, same density at I_f
+xrb   xr   xr   sr   sr   sky130_fd_pr__pfet_01v8_lvt  w=8  l=8    as=2.32 ad=2.32 ps=16.6 pd=16.6  $ b replica, half width at I_f
+xra   xr   xr   vss  vss  sky130_fd_pr__nfet_01v8_lvt  w=8  l=8    as=2.32 ad=2.32 ps=16.6 pd=16.6  $ a replica, half width at I_f
 
 * ---------------------------------------------------------------------------
 * Cascode gates
 * ---------------------------------------------------------------------------
-xcn1  cn   pb   vdd  vdd  sky130_fd_pr__pfet_01v8      w=16 l=4    as=4.64 ad=4.64 ps=32.6 pd=32.6  $ I_f
-xcn2  cn   cn   vss  vss  sky130_fd_pr__nfet_01v8_lvt  w=1  l=20   as=0.29 ad=0.29 ps=2.6  pd=2.6   $ weak device puts 0.15 V on the mirror drains
-xcp1u cp   nb   cpm  vss  sky130_fd_pr__nfet_01v8      w=6  l=1    as=1.74 ad=1.74 ps=12.6 pd=12.6  $ cascode half, 24x the aspect
-xcp1  cpm  nb   vss  vss  sky130_fd_pr__nfet_01v8      w=4  l=16   as=1.16 ad=1.16 ps=8.6  pd=8.6   $ I_f
-xcp2  cp   cp   s    s    sky130_fd_pr__pfet_01v8_lvt  w=1  l=20   as=0.29 ad=0.29 ps=2.6  pd=2.6   $ weak device puts 0.15 V on the mirror drains
+xcn1  cn   pb   vdd  vdd  sky130_fd_pr__pfet_01v8      w=8  l=4    as=2.32 ad=2.32 ps=16.6 pd=16.6  $ I_f/2, a cascode gate needs no precision
+xcn2  cn   cn   vss  vss  sky130_fd_pr__nfet_01v8_lvt  w=0.5 l=20  as=0.15 ad=0.15 ps=1.6  pd=1.6   $ weak device puts 0.15 V on the mirror drains
+xcp1u cp   nb   cpm  vss  sky130_fd_pr__nfet_01v8      w=3  l=1    as=0.87 ad=0.87 ps=6.58 pd=6.58  $ cascode half, 24x the aspect
+xcp1  cpm  nb   vss  vss  sky130_fd_pr__nfet_01v8      w=2  l=16   as=0.58 ad=0.58 ps=4.58 pd=4.58  $ I_f/2
+xcp2  cp   cp   s    s    sky130_fd_pr__pfet_01v8_lvt  w=0.5 l=20  as=0.15 ad=0.15 ps=1.6  pd=1.6   $ weak device puts 0.15 V on the mirror drains
 
 .ends kf_split

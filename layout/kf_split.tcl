@@ -13,33 +13,32 @@ set sizes {
     {xma    nfet_01v8_lvt   16   8    1   mu    iin   vss   vss}
     {xmd    nfet_01v8_lvt   16   8    1   md    d     vss   vss}
     {xmr    nfet_01v8_lvt   16   8    1   mr    d     vss   vss}
-    {xra    nfet_01v8_lvt   16   8    1   xr    xr    vss   vss}
+    {xra    nfet_01v8_lvt   8    8    1   xr    xr    vss   vss}
     {xac    nfet_01v8_lvt   16   1    1   iin   cn    ma    vss}
     {xmac   nfet_01v8_lvt   16   1    1   ul    cn    mu    vss}
     {xmdc   nfet_01v8_lvt   16   1    1   d     cn    md    vss}
     {xmrc   nfet_01v8_lvt   16   1    1   ur    cn    mr    vss}
     {xf1    nfet_01v8_lvt   20   1    1   vdd   gs    s     vss}
     {xf2    nfet_01v8_lvt   20   1    1   vdd   gs    s     vss}
-    {xrf    nfet_01v8_lvt   20   1    1   gs    gs    sr    vss}
-    {xcn2   nfet_01v8_lvt   1    20   1   cn    cn    vss   vss}
-    {xcp1u  nfet_01v8       6    1    1   cp    nb    cpm   vss}
-    {xcp1   nfet_01v8       4    16   1   cpm   nb    vss   vss}
+    {xrf    nfet_01v8_lvt   10   1    1   gs    gs    sr    vss}
+    {xcn2   nfet_01v8_lvt   0.5  20   1   cn    cn    vss   vss}
+    {xcp1u  nfet_01v8       3    1    1   cp    nb    cpm   vss}
+    {xcp1   nfet_01v8       2    16   1   cpm   nb    vss   vss}
     {xb     pfet_01v8_lvt   16   8    1   mb    iin   s     s}
     {xmb    pfet_01v8_lvt   16   8    1   mv    iin   s     s}
-    {xrb    pfet_01v8_lvt   16   8    1   xr    xr    sr    sr}
+    {xrb    pfet_01v8_lvt   8    8    1   xr    xr    sr    sr}
     {xbc    pfet_01v8_lvt   16   1    1   iin   cp    mb    s}
     {xmbc   pfet_01v8_lvt   16   1    1   d     cp    mv    s}
-    {xcp2   pfet_01v8_lvt   1    20   1   cp    cp    s     s}
+    {xcp2   pfet_01v8_lvt   0.5  20   1   cp    cp    s     s}
     {xq1    pfet_01v8       16   4    1   gs    pb    vdd   vdd}
-    {xq2    pfet_01v8       16   4    1   gs    pb    vdd   vdd}
-    {xcn1   pfet_01v8       16   4    1   cn    pb    vdd   vdd}
+    {xcn1   pfet_01v8       8    4    1   cn    pb    vdd   vdd}
 }
 
 # Rows, bottom up. The mirror pairs sit side by side.
 set rows {
     {xra xa xma xmd xmr}
     {xac xmac xmdc xmrc xf1 xf2 xrf xcp1u xcp1 xcn2}
-    {xrb xb xmb xbc xmbc xcp2 xq1 xq2 xcn1}
+    {xrb xb xmb xbc xmbc xcp2 xq1 xcn1}
 }
 
 set nets  {vdd vss pb nb iin ul ur s sr gs cn cp cpm ma mb mu mv d md mr xr}

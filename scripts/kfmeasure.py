@@ -184,6 +184,11 @@ def run_system(arguments):
 
 def run_settle(arguments):
     time, (value,) = read_table(arguments.table, 1)
+    if arguments.end is not None:
+        if arguments.end > time[-1]:
+            raise MeasureError("the record ends before the end of the settling window")
+        kept = time <= arguments.end
+        time, value = time[kept], value[kept]
     final = float(np.mean(value[time >= time[-1] - arguments.average]))
     if final == 0:
         raise MeasureError("final value is zero, so a relative band has no width")
@@ -223,6 +228,7 @@ def main(argv=None):
     settle.add_argument("--relative", type=float, default=0.01)
     settle.add_argument("--start", type=float, default=0.0)
     settle.add_argument("--average", type=float, default=5e-6)
+    settle.add_argument("--end", type=float, help="end of the settling window, in seconds")
     settle.add_argument("--done", help="file holding the time at which calibration was done")
     settle.set_defaults(run=run_settle)
 

@@ -175,3 +175,20 @@ def test_noise_top_garbled_fails(tmp_path):
     empty = tmp_path / "empty.txt"
     empty.write_text("inoise_total = 1e-10\n")
     assert kfmeasure.main(["noise-top", str(empty)]) == 2
+
+
+def test_settle_window_ends_before_input_step(tmp_path, capsys):
+    time = np.linspace(0, 250e-6, 25001)
+    value = 400e-9 * (1.0 - np.exp(-np.maximum(time - 130e-6, 0) / 4e-6)) * (time > 130e-6)
+    value = np.where(time > 180e-6, 0.0, value)
+    table = write_table(tmp_path / "step.txt", time, value)
+    assert kfmeasure.main(["settle", str(table), "--end", "180e-6"]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.strip().split("\n"))
+    assert float(printed["settle_us"]) == pytest.approx(130 + 4 * math.log(100), abs=0.05)
+    assert float(printed["final_na"]) == pytest.approx(400, rel=1e-3)
+
+
+def test_settle_window_past_record_fails(tmp_path):
+    time = np.linspace(0, 250e-6, 2501)
+    table = write_table(tmp_path / "flat.txt", time, np.ones_like(time))
+    assert kfmeasure.main(["settle", str(table), "--end", "300e-6"]) == 2
