@@ -6,7 +6,7 @@ PYTHON   ?= python3
 SIGNOFF  ?= signoff
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all build sim test unit signoff characterise comp-delay dac-lines layout layout-plots clean
+.PHONY: all build sim test unit signoff characterise comp-delay dac-lines core mismatch crossings layout layout-plots clean
 
 all: build
 
@@ -74,6 +74,21 @@ dac-lines: build
 	$(SIGNOFF) sim signoff/kologfilter.toml dac_lines --corner tt
 	$(SIGNOFF) sim signoff/kologfilter.toml dac_lines --corner ss_cold
 	$(SIGNOFF) sim signoff/kologfilter.toml dac_lines --corner ff_hot
+
+# The core alone on bench bias: response, current per block, and the
+# spread of its gain and cutoff over 16 mismatch samples
+core:
+	$(SIGNOFF) sim benches/design_runs.toml core --corner tt,ss_cold,ff_hot --samples 0 --out build/runs/core
+	$(SIGNOFF) sim benches/design_runs.toml core --corner tt --samples 16 --out build/runs/core_mismatch
+
+# 48 samples of another draw than CI's, at tt and ss_cold
+mismatch: build layout
+	$(SIGNOFF) sim signoff/kologfilter.toml response --corner tt,ss_cold --samples 48 --seed 48 --out build/runs/mismatch
+
+# Shortest bench of each block at the crossings of the ranges
+crossings: build layout
+	$(SIGNOFF) sim benches/design_runs.toml block_kf_split block_kf_integ block_kf_diff dac_lines comp_delay core response \
+	  --corner ss_cold_hv,ff_hot_lv,ss_passives_low,ff_passives_high --samples 0 --out build/runs/crossings
 
 clean:
 	rm -rf build
