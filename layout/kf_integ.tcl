@@ -8,7 +8,8 @@ source [file join [file dirname [info script]] common.tcl]
 # Sizes and nets
 # ---------------------------------------------------------------------------
 # Every W = 24 um exponential or class-AB device is drawn as two halves
-# (_a and _b) in common centroid with its partner of the other half.
+# (_a and _b) in common centroid with its partner of the other half. The
+# level copies of the second states run at I_f/2.
 
 #       name   top   w      l
 set caps {
@@ -32,10 +33,10 @@ set sizes {
     {xk2l     nfet_01v8   4      16   1   k2l   nb    vss   vss}
     {xk2ru    nfet_01v8   6      1    1   g2r   nb    k2r   vss}
     {xk2r     nfet_01v8   4      16   1   k2r   nb    vss   vss}
-    {xj2lu    nfet_01v8   6      1    1   a2l   nb    j2l   vss}
-    {xj2l     nfet_01v8   4      16   1   j2l   nb    vss   vss}
-    {xj2ru    nfet_01v8   6      1    1   a2r   nb    j2r   vss}
-    {xj2r     nfet_01v8   4      16   1   j2r   nb    vss   vss}
+    {xj2lu    nfet_01v8   3.3    1    1   a2l   nb    j2l   vss}
+    {xj2l     nfet_01v8   2.21   16   1   j2l   nb    vss   vss}
+    {xj2ru    nfet_01v8   3.3    1    1   a2r   nb    j2r   vss}
+    {xj2r     nfet_01v8   2.21   16   1   j2r   nb    vss   vss}
     {xkulu    nfet_01v8   6      1    1   gul   nb    kul   vss}
     {xkul     nfet_01v8   4      16   1   kul   nb    vss   vss}
     {xkuru    nfet_01v8   6      1    1   gur   nb    kur   vss}
@@ -50,8 +51,8 @@ set sizes {
     {xs1l2    pfet_01v8   16     4    1   v1l   pb    vdd   vdd}
     {xs2l1    pfet_01v8   16     4    1   v2l   pb    vdd   vdd}
     {xs2r1    pfet_01v8   16     4    1   v2r   pb    vdd   vdd}
-    {xs2r2    pfet_01v8   16     4    1   v2r   pb    vdd   vdd}
-    {xs2l2    pfet_01v8   16     4    1   v2l   pb    vdd   vdd}
+    {xs2r2    pfet_01v8   7.63   4    1   v2r   pb    vdd   vdd}
+    {xs2l2    pfet_01v8   7.63   4    1   v2l   pb    vdd   vdd}
     {xsul1    pfet_01v8   16     4    1   ul    pb    vdd   vdd}
     {xsur1    pfet_01v8   16     4    1   ur    pb    vdd   vdd}
     {xsur2    pfet_01v8   16     4    1   ur    pb    vdd   vdd}
@@ -60,8 +61,8 @@ set sizes {
     {xd2r     pfet_01v8   22.63  4    1   v2r   pb    vdd   vdd}
     {xa1l     pfet_01v8   80     0.5  5   a1l   a1l   v1l   v1l}
     {xa1r     pfet_01v8   80     0.5  5   a1r   a1r   v1r   v1r}
-    {xa2l     pfet_01v8   80     0.5  5   a2l   a2l   v2l   v2l}
-    {xa2r     pfet_01v8   80     0.5  5   a2r   a2r   v2r   v2r}
+    {xa2l     pfet_01v8   40     0.5  1   a2l   a2l   v2l   v2l}
+    {xa2r     pfet_01v8   40     0.5  1   a2r   a2r   v2r   v2r}
     {xaul     pfet_01v8   80     0.5  5   aul   aul   ul    ul}
     {xaur     pfet_01v8   80     0.5  5   aur   aur   ur    ur}
     {xdum1    pfet_01v8   12     4    1   vdd   vdd   vdd   vdd}
