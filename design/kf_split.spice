@@ -3,8 +3,10 @@
 * ---------------------------------------------------------------------------
 * The input node sits on an NMOS diode to ground (a = uL) and a PMOS diode
 * from a ground-referenced level s (b = uR), so iin = uL - uR holds by KCL and
-* uL uR stays near I_Q^2. Level s comes from an NMOS follower of a replica
-* stack, so supply ripple does not reach the input node and its 2 pF. Every
+* uL uR stays near I_Q^2. Level s comes from a flipped follower of a replica
+* stack, so supply ripple does not reach the input node and its 2 pF. The
+* follower's own current is fixed and a pfet feeds the load, because a plain
+* follower let s sag with 2 uR and cost 5 dB of THD at ff_hot. Every
 * mirror is cascoded on both sides, because the lvt devices' drain-induced
 * shift alone put 8 % on the gain.
 
@@ -33,8 +35,9 @@ xmrc  ur   cn   mr   vss  sky130_fd_pr__nfet_01v8_lvt  w=16 l=1    as=4.64 ad=4.
 * ---------------------------------------------------------------------------
 * Level s
 * ---------------------------------------------------------------------------
-xf1   vdd  gs   s    vss  sky130_fd_pr__nfet_01v8_lvt  w=20 l=1    as=5.8  ad=5.8  ps=40.6 pd=40.6  $ follower, I_Q
-xf2   vdd  gs   s    vss  sky130_fd_pr__nfet_01v8_lvt  w=20 l=1    as=5.8  ad=5.8  ps=40.6 pd=40.6  $ follower, I_Q
+xfb   x    pb   vdd  vdd  sky130_fd_pr__pfet_01v8      w=16 l=4    as=4.64 ad=4.64 ps=32.6 pd=32.6  $ I_f through the follower
+xf1   x    gs   s    vss  sky130_fd_pr__nfet_01v8_lvt  w=10 l=1    as=2.9  ad=2.9  ps=20.6 pd=20.6  $ follower at the replica's density
+xf2   s    x    vdd  vdd  sky130_fd_pr__pfet_01v8_lvt  w=30 l=0.5  as=8.7  ad=8.7  ps=60.6 pd=60.6 $ feeds the load, so the follower's current stays fixed
 
 xq1   gs   pb   vdd  vdd  sky130_fd_pr__pfet_01v8      w=16 l=4    as=4.64 ad=4.64 ps=32.6 pd=32.6  $ I_f, the replica runs at half the output density
 xrf   gs   gs   sr   vss  sky130_fd_pr__nfet_01v8_lvt  w=10 l=1    as=2.9  ad=2.9  ps=20.6 pd=20.6  $ follower replica, same density at I_f

@@ -18,8 +18,7 @@ set sizes {
     {xmac   nfet_01v8_lvt   16   1    1   ul    cn    mu    vss}
     {xmdc   nfet_01v8_lvt   16   1    1   d     cn    md    vss}
     {xmrc   nfet_01v8_lvt   16   1    1   ur    cn    mr    vss}
-    {xf1    nfet_01v8_lvt   20   1    1   vdd   gs    s     vss}
-    {xf2    nfet_01v8_lvt   20   1    1   vdd   gs    s     vss}
+    {xf1    nfet_01v8_lvt   10   1    1   x     gs    s     vss}
     {xrf    nfet_01v8_lvt   10   1    1   gs    gs    sr    vss}
     {xcn2   nfet_01v8_lvt   0.5  20   1   cn    cn    vss   vss}
     {xcp1u  nfet_01v8       3    1    1   cp    nb    cpm   vss}
@@ -31,17 +30,19 @@ set sizes {
     {xmbc   pfet_01v8_lvt   16   1    1   d     cp    mv    s}
     {xcp2   pfet_01v8_lvt   0.5  20   1   cp    cp    s     s}
     {xq1    pfet_01v8       16   4    1   gs    pb    vdd   vdd}
+    {xfb    pfet_01v8       16   4    1   x     pb    vdd   vdd}
+    {xf2    pfet_01v8_lvt   30   0.5  1   s     x     vdd   vdd}
     {xcn1   pfet_01v8       8    4    1   cn    pb    vdd   vdd}
 }
 
 # Rows, bottom up. The mirror pairs sit side by side.
 set rows {
     {xra xa xma xmd xmr}
-    {xac xmac xmdc xmrc xf1 xf2 xrf xcp1u xcp1 xcn2}
-    {xrb xb xmb xbc xmbc xcp2 xq1 xcn1}
+    {xac xmac xmdc xmrc xf1 xrf xcp1u xcp1 xcn2}
+    {xrb xb xmb xbc xmbc xcp2 xq1 xfb xf2 xcn1}
 }
 
-set nets  {vdd vss pb nb iin ul ur s sr gs cn cp cpm ma mb mu mv d md mr xr}
+set nets  {vdd vss pb nb iin ul ur s sr gs x cn cp cpm ma mb mu mv d md mr xr}
 set ports {vdd vss pb nb iin ul ur}
 
 # ---------------------------------------------------------------------------
