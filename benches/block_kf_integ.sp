@@ -9,7 +9,7 @@ kf_integ block: integrators alone, current gain at 1 kHz
 
 .param unit = {0.9 * iptat}
 
-xdut   vdd 0 pb nb ul ur a1l a1r  kf_integ
+xdut   vdd 0 pb nb ul ur a1l a1r 0  kf_integ
 
 * ---------------------------------------------------------------------------
 * Supply and bias lines

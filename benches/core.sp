@@ -35,7 +35,7 @@ xcsrc   src     0         sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
 vin     src     xin       0
 
 xsplit  vdd_split 0 pb nb xin ul ur              kf_split
-xinteg  vdd_integ 0 pb nb ul ur a1l a1r          kf_integ
+xinteg  vdd_integ 0 pb nb ul ur a1l a1r 0        kf_integ
 xdiff   vdd_diff  0 pb nb a1l a1r outp outn      kf_diff
 
 vop     outp    lp        0

@@ -13,7 +13,7 @@
 * Node uL has no capacitor. Its class-AB device carries exactly uL (KCL), so
 * its level copies encode uL in the same law as the states.
 
-.subckt kf_integ vdd vss pb nb ul ur a1l a1r
+.subckt kf_integ vdd vss pb nb ul ur a1l a1r init
 
 * ---------------------------------------------------------------------------
 * Integrating capacitors
@@ -139,5 +139,16 @@ xjuru  aur  nb   jur  vss  sky130_fd_pr__nfet_01v8  w=6  l=1    as=1.74 ad=1.74 
 xjur   jur  nb   vss  vss  sky130_fd_pr__nfet_01v8  w=4  l=16   as=1.16 ad=1.16 ps=8.6  pd=8.6   $ I_f sink, 64 um^2 against flicker
 xbur_a ur   aur  vdd  vdd  sky130_fd_pr__pfet_01v8  w=12 l=4    as=3.48 ad=3.48 ps=24.6 pd=24.6  $ carries uR, sunk by kf_split
 xbur_b ur   aur  vdd  vdd  sky130_fd_pr__pfet_01v8  w=12 l=4    as=3.48 ad=3.48 ps=24.6 pd=24.6  $ second half, drawn as two fingers
+
+* ---------------------------------------------------------------------------
+* Start-up
+* ---------------------------------------------------------------------------
+* The capacitors power up at random levels, and a state far from its
+* equilibrium takes tens of microseconds to slew back at I_f. The halves are
+* shorted while init is high, so the differential state starts at zero.
+xinitp init_n init vdd  vdd  sky130_fd_pr__pfet_01v8  w=0.42 l=0.5  as=0.122 ad=0.122 ps=1.42 pd=1.42  $ logic
+xinitn init_n init vss  vss  sky130_fd_pr__nfet_01v8  w=0.42 l=0.5  as=0.122 ad=0.122 ps=1.42 pd=1.42  $ logic
+xeq1   v1l  init_n v1r  vdd  sky130_fd_pr__pfet_01v8  w=1    l=0.5  as=0.29  ad=0.29  ps=2.58 pd=2.58  $ off by 0.2 V of VGS in operation
+xeq2   v2l  init_n v2r  vdd  sky130_fd_pr__pfet_01v8  w=1    l=0.5  as=0.29  ad=0.29  ps=2.58 pd=2.58  $ off by 0.2 V of VGS in operation
 
 .ends kf_integ

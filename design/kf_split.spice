@@ -17,6 +17,12 @@
 * ---------------------------------------------------------------------------
 xa    ma   iin  vss  vss  sky130_fd_pr__nfet_01v8_lvt  w=16 l=8    as=4.64 ad=4.64 ps=32.6 pd=32.6  $ a = uL, 128 um^2 for 1 % match
 xac   iin  cn   ma   vss  sky130_fd_pr__nfet_01v8_lvt  w=16 l=1    as=4.64 ad=4.64 ps=32.6 pd=32.6  $ cascode
+
+* Before cn is up the cascode is off and the source would lift the input
+* node by volts. This weak device carries the input into xa until then, and
+* sits 0.3 V short of its threshold in operation.
+xst   iin  iin  ma   vss  sky130_fd_pr__nfet_01v8      w=0.42 l=4  as=0.122 ad=0.122 ps=1.42 pd=1.42 $ start-up path around the cascode
+
 xb    mb   iin  s    s    sky130_fd_pr__pfet_01v8_lvt  w=16 l=8    as=4.64 ad=4.64 ps=32.6 pd=32.6  $ b = uR
 xbc   iin  cp   mb   s    sky130_fd_pr__pfet_01v8_lvt  w=16 l=1    as=4.64 ad=4.64 ps=32.6 pd=32.6  $ cascode
 

@@ -15,7 +15,7 @@ xdac   vdd vss en init iptat c5 c4 c3 c2 c1 c0 pb nb iramp icmp  kf_dac
 * Filter core
 * ---------------------------------------------------------------------------
 xsplit vdd vss pb nb iin ul ur                                   kf_split
-xinteg vdd vss pb nb ul ur a1l a1r                               kf_integ
+xinteg vdd vss pb nb ul ur a1l a1r init                          kf_integ
 xdiff  vdd vss pb nb a1l a1r outp outn                           kf_diff
 
 * ---------------------------------------------------------------------------

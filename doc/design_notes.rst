@@ -64,24 +64,189 @@ both halves. Every branch holds one pfet VSG between a current source and a
 sink, which keeps ss_cold at 1.62 V working.
 
 The class-AB devices need their drain 0.1 V or more below vdd, so a second
-level copy a_j, made by a wide short pfet (W = 80 um, L = 0.5 um) at I_f, sits
-0.24 V above g_j. The class-AB devices are gated from a_j and run at the same
-current density as the translinear devices. The shift was measured as
-0.16 to 0.21 V for such devices against the exponential unit, within 5 mV
-over the three corners.
+level copy a_j, made by a wide short pfet (five fingers of W = 16 um,
+L = 0.5 um) at I_f, sits 0.24 V above g_j. The class-AB devices are gated
+from a_j and run at the same current density as the translinear devices.
+The shift was measured as 0.16 to 0.21 V for such devices against the
+exponential unit, within 5 mV over the three corners. The copies a2l and a2r
+gate only the class-AB devices of the second states, which set the common
+mode, so they run at I_f/2 (one finger of W = 40 um). Their sources and sinks
+are W = 7.63 um and W = 2.21 um rather than half of the unit, because the
+kit's narrow-channel shift made half-width devices 5 % strong (pfet) and 10 %
+weak (nfet). The source and the sink then agree within 1.4 % of I_f at the
+three corners (core bench operating points).
+
+Every exponential device is described in the schematic as the two halves
+of W = 12 um that the layout draws. Two W = 12 um devices carry 4.1 % more
+than one of W = 24 um in the kit's models, so a schematic of whole devices
+read 0.35 dB high against the extraction.
 
 The input halves uL and uR enter through nodes with no capacitor, each with
 its own class-AB device, so the input is encoded in the same law as the
 states.
 
-2.2 Measured on the core alone
+2.2 Input splitter
+------------------
+
+The input node sits on an nfet diode (uL) and a pfet diode from level s
+(uR), so iin = uL - uR by KCL. Level s is set by a replica stack at I_f and
+held by a flipped follower: the follower runs at a fixed I_f and a pfet
+supplies the 2 uR that the input and copy branches draw. The plain follower
+of the first cut carried that current itself, so s sagged by about 50 mV at
+the peaks and the split lost its class-AB law. Core runs with s from an
+ideal source gave -44.2 dBc at ff_hot against -39.3 dBc with the plain
+follower, and the flipped follower gives -43.7 dBc. The follower loop was
+stepped from -FS to +FS input at ss_cold and ff_hot (scratch transient of
+the block bench): s settled within 2 us with no ringing, and its drain kept
+0.17 V at ss_cold.
+
+The nfet and pfet diodes of the input do not share n, so uL uR is not held
+at I_Q^2. A DC sweep of the splitter alone at tt gave uL uR / I_Q^2 from
+0.06 at -FS to 2.09 at +FS. Because the class-AB coupling term is the same
+in both halves, the differential response does not depend on this law as
+long as the smaller half stays in the exponential region.
+
+2.3 Measured on the core alone
 ------------------------------
 
-Runs of kf_split, kf_integ and kf_diff with ideal bias lines at I_f = 90 nA
-(schematic, kit models, scratch decks, not part of CI) gave 0.12 dB of
-passband gain at tt, -0.27 dB at ss_cold and 0.38 dB at ff_hot, a THD of
--45.1 dBc at full scale and -22.3 dBc at 8 I_Q (tt), 61.9 dB of dynamic
-range and 52.4 dB of supply rejection (tt).
+benches/core.sp runs kf_split, kf_integ and kf_diff on bench bias lines at
+I_f = 89/96 iptat, the typical code, with the specification's source and
+loads. ``make core`` runs it through benches/design_runs.toml, which is not
+part of CI. The figures below come from such runs on the schematic. The
+-3 dB frequency is uncalibrated, since I_f is fixed.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Gain at 1 kHz (dB)
+     - -3 dB (kHz)
+     - Peaking (dB)
+     - THD at FS (dBc)
+     - Output offset (nA)
+   * - tt
+     - -0.03
+     - 24.01
+     - 0.04
+     - -48.6
+     - -19.1
+   * - ss_cold
+     - -0.12
+     - 18.58
+     - 0.01
+     - -47.6
+     - -20.3
+   * - ff_hot
+     - 0.02
+     - 31.90
+     - 0.08
+     - -43.7
+     - -17.3
+
+The THD column comes from a scratch variant of the bench with a full-scale
+1 kHz tone. The output offset is the input node's 0.4 V over the source's
+20 Mohm.
+
+2.4 Supply current
+------------------
+
+The table gives the quiescent current of each block in units of I_f at tt.
+The core figures come from the operating point of benches/core.sp, one
+supply source per block, on the schematic. The rest is the powerup bench's
+quiescent current less the core, so it holds kf_dac, kf_replica and kf_comp
+together.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - First cut
+     - Now
+     - Budget
+   * - kf_split
+     - 8.0
+     - 6.2
+     - 6
+   * - kf_integ
+     - 23.1
+     - 22.5
+     - 18
+   * - kf_diff
+     - 13.1
+     - 11.6
+     - 12
+   * - kf_dac, kf_replica, kf_comp
+     - 4.6
+     - RESTUNITS
+     - 3.9
+   * - total
+     - 49.7
+     - TOTALUNITS
+     - 40
+
+The splitter's replica runs at I_f and its cascode gates at I_f/2. The
+differencer's standing current is 4.5 I_f, where full scale needs 4, and its
+cascode gate runs at I_f/2. With I_O = 4 I_f the core alone gave -42.9 dBc
+at ff_hot, short of the 3 dB margin, so it stays at 4.5. The level copies
+of kf_integ take 10 of its 22.5 units. Halving the copies a1l and a1r as
+well moved the core's -3 dB frequency by -4.7 %, since they also drive the
+differencer's readers, and halving the input copies aul and aur moved the
+gain by 0.2 dB, since their shift scales the input. The powerup bench reads
+the quiescent current with no input and the clock stopped, and prints the
+current with a DC input of 2 I_Q beside it.
+
+2.5 Random part of the cutoff
+-----------------------------
+
+The core alone on bench bias (schematic, 16 or 32 samples at tt) spreads
+its -3 dB frequency by 3 to 5 % sigma and its gain by 0.4 to 0.5 dB sigma.
+Replacing groups of devices by ideal sources in scratch variants of the
+bench gave the contributors below. Each variant draws its own samples, so
+each sigma is uncertain by about 20 %.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Variant (tt, schematic)
+     - Samples
+     - -3 dB sigma (%)
+     - Gain sigma (dB)
+   * - whole core
+     - 16
+     - 3.1
+     - 0.41
+   * - ideal splitter, two readers for kf_diff
+     - 32
+     - 3.6
+     - 0.47
+   * - as above, ideal pb sources in kf_integ
+     - 32
+     - 1.7
+     - 0.32
+   * - as above, ideal nb sinks in kf_integ
+     - 32
+     - 2.7
+     - 0.44
+   * - as above, both ideal
+     - 16
+     - 1.7
+     - 0.19
+   * - pb sources 4x and nb sinks 1.6x the area
+     - 16
+     - 3.6
+     - 0.26
+
+The pb sources of the level copies dominate. Each state node takes I_f per
+copy from a pb source and returns it through an nb sink, so their mismatch
+leaves a constant current on the node. On the first states it acts as
+damping that the prototype does not have, and on the second states as an
+error in b1, and both move the gain and the -3 dB frequency together, which
+is the correlation seen in the whole circuit. The pb sources work in weak
+inversion with 0.11 to 0.24 V across them, so only area lowers their
+mismatch. Their share is about 3.2 % (the first two rows), and bringing it
+to 0.5 % would take about 40 times their area, which the pb line would carry
+as gate capacitance. This is a limit of the copy scheme itself, and the
+cutoff_mismatch row stays open in signoff/pending.
 
 3. Calibration
 ==============

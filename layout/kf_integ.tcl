@@ -103,15 +103,19 @@ set sizes {
     {xbur_b   pfet_01v8   12     4    1   ur    aur   vdd   vdd}
     {xbul_b   pfet_01v8   12     4    1   ul    aul   vdd   vdd}
     {xdum2    pfet_01v8   12     4    1   vdd   vdd   vdd   vdd}
+    {xinitn   nfet_01v8   0.42   0.5  1   init_n init vss   vss}
+    {xinitp   pfet_01v8   0.42   0.5  1   init_n init vdd   vdd}
+    {xeq1     pfet_01v8   1      0.5  1   v1l   init_n v1r  vdd}
+    {xeq2     pfet_01v8   1      0.5  1   v2l   init_n v2r  vdd}
 }
 
 # Rows, bottom up: sinks, sources and level copies, then the exponential
 # row with a dummy at each end
 set rows {
     {xk1l xk1lu xk1ru xk1r xj1l xj1lu xj1ru xj1r xk2l xk2lu xk2ru xk2r
-     xj2l xj2lu xj2ru xj2r xkul xkulu xkuru xkur xjul xjulu xjuru xjur}
+     xj2l xj2lu xj2ru xj2r xkul xkulu xkuru xkur xjul xjulu xjuru xjur xinitn}
     {xs1l1 xs1r1 xs1r2 xs1l2 xs2l1 xs2r1 xs2r2 xs2l2 xsul1 xsur1 xsur2 xsul2
-     xd2l xd2r xa1l xa1r xa2l xa2r xaul xaur}
+     xd2l xd2r xa1l xa1r xa2l xa2r xaul xaur xinitp xeq1 xeq2}
     {xdum1 xg1l_a xg1r_a xg1r_b xg1l_b xe1l_a xe1r_a xe1r_b xe1l_b
      xb1l_a xb1r_a xb1r_b xb1l_b xg2l_a xg2r_a xg2r_b xg2l_b
      xf2l_a xf2r_a xf2r_b xf2l_b xu2l_a xu2r_a xu2r_b xu2l_b
@@ -120,8 +124,9 @@ set rows {
 }
 
 set nets {vdd vss pb nb ul ur a1l a1r v1l v1r v2l v2r g1l g1r g2l g2r gul gur
-          a2l a2r aul aur k1l k1r k2l k2r kul kur j1l j1r j2l j2r jul jur}
-set ports {vdd vss pb nb ul ur a1l a1r}
+          a2l a2r aul aur k1l k1r k2l k2r kul kur j1l j1r j2l j2r jul jur
+          init init_n}
+set ports {vdd vss pb nb ul ur a1l a1r init}
 
 # ---------------------------------------------------------------------------
 # Cell

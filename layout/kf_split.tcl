@@ -21,6 +21,7 @@ set sizes {
     {xf1    nfet_01v8_lvt   10   1    1   x     gs    s     vss}
     {xrf    nfet_01v8_lvt   10   1    1   gs    gs    sr    vss}
     {xcn2   nfet_01v8_lvt   0.5  20   1   cn    cn    vss   vss}
+    {xst    nfet_01v8       0.42 4    1   iin   iin   ma    vss}
     {xcp1u  nfet_01v8       3    1    1   cp    nb    cpm   vss}
     {xcp1   nfet_01v8       2    16   1   cpm   nb    vss   vss}
     {xb     pfet_01v8_lvt   16   8    1   mb    iin   s     s}
@@ -38,7 +39,7 @@ set sizes {
 # Rows, bottom up. The mirror pairs sit side by side.
 set rows {
     {xra xa xma xmd xmr}
-    {xac xmac xmdc xmrc xf1 xrf xcp1u xcp1 xcn2}
+    {xac xmac xmdc xmrc xf1 xrf xcp1u xcp1 xcn2 xst}
     {xrb xb xmb xbc xmbc xcp2 xq1 xfb xf2 xcn1}
 }
 
