@@ -77,7 +77,7 @@ dac-lines: build
 
 # The core alone on bench bias: response, current per block, and the
 # spread of its gain and cutoff over 16 mismatch samples
-core:
+core: layout
 	$(SIGNOFF) sim benches/design_runs.toml core --corner tt,ss_cold,ff_hot --samples 0 --out build/runs/core
 	$(SIGNOFF) sim benches/design_runs.toml core --corner tt --samples 16 --out build/runs/core_mismatch
 

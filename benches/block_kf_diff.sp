@@ -3,8 +3,9 @@ kf_diff block: differencer alone, current gain at 1 kHz
 * block_kf_diff.sp  differencer gain with bench level copies
 * ---------------------------------------------------------------------------
 * Each input is a state node as kf_integ makes it: a source of I_f feeds the
-* node, its a copy (W = 80 um, L = 0.5 um) puts a1l one VSG below it, and a
-* class-AB monitor (W = 24 um, L = 4 um) gated by a1l returns the node's
+* node, its a copy (five fingers of W = 16 um, L = 0.5 um) puts a1l one VSG
+* below it, and a class-AB monitor (two halves of W = 12 um, L = 4 um) gated
+* by a1l returns the node's
 * current from vdd. The sink x1L on the node is then exactly the monitor's
 * current, at the 0.24 V of drain voltage that kf_integ's class-AB devices
 * see. gain_1k_db is (outp - outn) over (x1L - x1R).
@@ -31,15 +32,25 @@ xnb    nbm   nb    0     0    sky130_fd_pr__nfet_01v8  w=4  l=16   as=1.16 ad=1.
 * State nodes 1L and 1R
 * ---------------------------------------------------------------------------
 isl    vdd   v1l   dc {unit}
-xal    a1l   a1l   v1l   v1l  sky130_fd_pr__pfet_01v8  w=80 l=0.5  as=23.2 ad=23.2 ps=160.6 pd=160.6
+xal1   a1l   a1l   v1l   v1l  sky130_fd_pr__pfet_01v8  w=16 l=0.5  as=4.64 ad=4.64 ps=32.6 pd=32.6
+xal2   a1l   a1l   v1l   v1l  sky130_fd_pr__pfet_01v8  w=16 l=0.5  as=4.64 ad=4.64 ps=32.6 pd=32.6
+xal3   a1l   a1l   v1l   v1l  sky130_fd_pr__pfet_01v8  w=16 l=0.5  as=4.64 ad=4.64 ps=32.6 pd=32.6
+xal4   a1l   a1l   v1l   v1l  sky130_fd_pr__pfet_01v8  w=16 l=0.5  as=4.64 ad=4.64 ps=32.6 pd=32.6
+xal5   a1l   a1l   v1l   v1l  sky130_fd_pr__pfet_01v8  w=16 l=0.5  as=4.64 ad=4.64 ps=32.6 pd=32.6
 ijl    a1l   0     dc {unit}
-xml    v1l   a1l   vdd   vdd  sky130_fd_pr__pfet_01v8  w=24 l=4    as=6.96 ad=6.96 ps=48.6 pd=48.6
+xmla   v1l   a1l   vdd   vdd  sky130_fd_pr__pfet_01v8  w=12 l=4    as=3.48 ad=3.48 ps=24.6 pd=24.6
+xmlb   v1l   a1l   vdd   vdd  sky130_fd_pr__pfet_01v8  w=12 l=4    as=3.48 ad=3.48 ps=24.6 pd=24.6
 ixl    v1l   0     dc {unit} ac 0.5
 
 isr    vdd   v1r   dc {unit}
-xar    a1r   a1r   v1r   v1r  sky130_fd_pr__pfet_01v8  w=80 l=0.5  as=23.2 ad=23.2 ps=160.6 pd=160.6
+xar1   a1r   a1r   v1r   v1r  sky130_fd_pr__pfet_01v8  w=16 l=0.5  as=4.64 ad=4.64 ps=32.6 pd=32.6
+xar2   a1r   a1r   v1r   v1r  sky130_fd_pr__pfet_01v8  w=16 l=0.5  as=4.64 ad=4.64 ps=32.6 pd=32.6
+xar3   a1r   a1r   v1r   v1r  sky130_fd_pr__pfet_01v8  w=16 l=0.5  as=4.64 ad=4.64 ps=32.6 pd=32.6
+xar4   a1r   a1r   v1r   v1r  sky130_fd_pr__pfet_01v8  w=16 l=0.5  as=4.64 ad=4.64 ps=32.6 pd=32.6
+xar5   a1r   a1r   v1r   v1r  sky130_fd_pr__pfet_01v8  w=16 l=0.5  as=4.64 ad=4.64 ps=32.6 pd=32.6
 ijr    a1r   0     dc {unit}
-xmr    v1r   a1r   vdd   vdd  sky130_fd_pr__pfet_01v8  w=24 l=4    as=6.96 ad=6.96 ps=48.6 pd=48.6
+xmra   v1r   a1r   vdd   vdd  sky130_fd_pr__pfet_01v8  w=12 l=4    as=3.48 ad=3.48 ps=24.6 pd=24.6
+xmrb   v1r   a1r   vdd   vdd  sky130_fd_pr__pfet_01v8  w=12 l=4    as=3.48 ad=3.48 ps=24.6 pd=24.6
 ixr    v1r   0     dc {unit} ac 0.5 180
 
 * ---------------------------------------------------------------------------

@@ -16,7 +16,7 @@ let bit1 = v(c1)[last] gt half
 let bit0 = v(c0)[last] gt half
 let isdone = v(done)[last] gt half
 let ipt = i(vipt)[last]
-let vth_cal = @m.xdut.xinteg.xe1l_a.msky130_fd_pr__pfet_01v8[delvto]
+let vth_cal = @m.xdut.xdac.xref00.msky130_fd_pr__pfet_01v8[delvto]
 set bit5 = "$&bit5"
 set bit4 = "$&bit4"
 set bit3 = "$&bit3"
@@ -64,7 +64,7 @@ alter @ven[pwl] = [ 0 $&vddv 10n $&vddv ]
 op
 let opcode = 32*(v(c5) gt const.vddv/2) + 16*(v(c4) gt const.vddv/2) + 8*(v(c3) gt const.vddv/2)
 let opcode = opcode + 4*(v(c2) gt const.vddv/2) + 2*(v(c1) gt const.vddv/2) + (v(c0) gt const.vddv/2)
-let vth_op = @m.xdut.xinteg.xe1l_a.msky130_fd_pr__pfet_01v8[delvto]
+let vth_op = @m.xdut.xdac.xref00.msky130_fd_pr__pfet_01v8[delvto]
 echo "code_at_analysis = $&opcode"
 if opcode ne const.code
   echo "Error: the forced code did not reach the DAC"

@@ -1,8 +1,9 @@
 * ---------------------------------------------------------------------------
 * kologfilter.spice  class-AB log-domain Butterworth low-pass, top level
 * ---------------------------------------------------------------------------
-* Estimated wire loads sit on the nets between blocks (MIM stand-ins of
-* 30 to 80 fF from routing estimates), until the core is drawn and extracted.
+* Estimated wire loads (MIM stand-ins of 30 to 80 fF from routing estimates)
+* sit on the nets that reach blocks not drawn yet or the pins. The nets
+* inside the drawn core carry their extracted wiring instead.
 
 .subckt kologfilter vdd vss iin outp outn iptat en init c5 c4 c3 c2 c1 c0 cal_en ramp_rst cmp
 
@@ -29,11 +30,6 @@ xcomp  vdd vss cal_en ramp vhi icmp cmp                          kf_comp
 * ---------------------------------------------------------------------------
 xwpb   pb    vss  sky130_fd_pr__cap_mim_m3_1  w=6   l=6       $ 80 fF, bias line across the core
 xwnb   nb    vss  sky130_fd_pr__cap_mim_m3_1  w=6   l=6       $ 80 fF
-xwin   iin   vss  sky130_fd_pr__cap_mim_m3_1  w=4   l=4       $ 40 fF
-xwul   ul    vss  sky130_fd_pr__cap_mim_m3_1  w=3.5 l=3.5     $ 30 fF
-xwur   ur    vss  sky130_fd_pr__cap_mim_m3_1  w=3.5 l=3.5     $ 30 fF
-xwal   a1l   vss  sky130_fd_pr__cap_mim_m3_1  w=3.5 l=3.5     $ 30 fF
-xwar   a1r   vss  sky130_fd_pr__cap_mim_m3_1  w=3.5 l=3.5     $ 30 fF
 xwop   outp  vss  sky130_fd_pr__cap_mim_m3_1  w=4   l=4       $ 40 fF
 xwon   outn  vss  sky130_fd_pr__cap_mim_m3_1  w=4   l=4       $ 40 fF
 xwrr   iramp vss  sky130_fd_pr__cap_mim_m3_1  w=3.5 l=3.5     $ 30 fF

@@ -303,7 +303,27 @@ kf_cal searches with 24 start cycles. For the first 20 the replica is powered
 with its ramp free, while the bias lines settle, and ramp_rst then rises for
 a 4-cycle reset before the first ramp. done comes 141 us after en.
 
-4. Design failures
+4. Layout
+=========
+
+kf_split, kf_integ and kf_diff are drawn by layout/BLOCK.tcl in Magic from
+the kit's device generators, each device with its own guard ring, and
+``make layout`` writes build/layout/BLOCK.gds. Each script holds its sizes in
+one table at the top. The wiring is one m3 trunk per net above each row, m2
+stubs down to the terminals and one m4 spine per net across the rows, and
+the ports are labelled on m4. In kf_integ each exponential device is drawn
+as two W = 12 um halves in ABBA order with its partner of the other half,
+in one row with a dummy at each end, and the four capacitors sit in one row,
+each pair side by side. signoff/BLOCK.toml judges each block alone (DRC,
+LVS, extraction and its gain at 1 kHz from benches/block_BLOCK.sp at the
+three corners), and the whole filter simulates the extracted core.
+
+The state nodes of kf_integ carry 186 to 248 fF of extracted wiring and well
+capacitance besides the 10 pF, of which 70 to 107 fF is well to substrate
+(signoff extract of the first drawn version). The a1 nodes carry about
+105 fF and the input nodes about 160 fF.
+
+5. Design failures
 ==================
 
 The failures below were met while designing and were fixed as described.
@@ -375,6 +395,50 @@ Comparator delay of 0.85 us
   The mirror-loaded first stage rested at a rail and had to slew 0.5 V. A
   preamplifier with weak positive feedback, an lvt second stage and a
   full-swing third stage bring t_d to 267 to 275 ns.
+
+Halves of a device read 4 % strong
+  The layout draws each W = 24 um exponential device as two W = 12 um
+  halves, and the kit's models give the pair 4.1 % more current. The LVS
+  merges them, so it matched, but the extracted kf_integ read 0.35 dB under
+  its schematic. The schematic now describes the halves and the a copies as
+  the fingers that are drawn, and the differencer's readers were widened to
+  W = 11.82 um to centre the gain again.
+
+Magic counts the MIM plates twice
+  Magic adds 84 aF per um^2 between the m4 over a MIM top plate and the m3
+  bottom plate, on top of the kit's MIM model, which put 0.43 pF on each
+  10 pF capacitor with the generator's full contact. The top plate is now
+  contacted over 5 % of its side, which leaves about 30 fF.
+
+A layout helper hid Magic's own command
+  The first script defined its own snap command, which hid Magic's and broke
+  the generator, and Magic's box values took lambda units, so every
+  position came out doubled and the LVS saw 89 nets. The scripts set units
+  internal and the helper was renamed.
+
+Spines that did not reach their trunks
+  The state-node spines under the capacitors sat to the right of their
+  trunks, which were only extended to the left. Their via3 pads floated and
+  the LVS split v1l from v2r. Trunks now extend to the spine on either side.
+
+The splitter's follower sagged with the signal
+  The plain follower that held level s carried 2 uR, so s sagged at the
+  peaks and the core alone gave -39.3 dBc at ff_hot (the whole filter
+  -39.99 dBc). A flipped follower holds s (section 2.2).
+
+The extracted core started up slowly
+  On the extracted core the powerup bench settled at 156.8 us at tt in one
+  run and 163.8 us in another, and the output swung to -7 uA. The input
+  node rose to 6.5 V before the splitter's cascode gate was up, and the
+  state capacitors powered up at random levels, so the states started far
+  from equilibrium and slewed back at I_f. A weak nfet now carries the input
+  around the cascode, and kf_integ shorts its halves while init is high.
+  Every corner then settled at done, 140.5 us.
+
+Half copies drifted with the narrow-channel shift
+  The first try at a copies of I_f/2 used half-width sources and sinks, and
+  the kit's narrow-channel shift left 7 % of I_f on each node, which moved
+  the gain by -1 dB. The widths were set by simulation instead (section 2.1).
 
 vlnggen named its library ".so"
   ngspice vlnggen names its library after the first .v argument, and with
