@@ -15,6 +15,7 @@ vload    vload    0     {vdd}
 iptat    iptat    0     {iptat}
 ven      en       0     dc {vdd} pulse(0 {vdd} 10u 10n 10n 1 2)
 vinit    init     0     dc 0     pulse(0 {vdd} 10u 10n 10n 10u 2)
+vreg     reg_en   0     dc {vdd} pulse(0 {vdd} 10u 10n 10n 1 2)
 vc5      c5       step  0
 vstep    step     0     pwl(0 0 70u 0 70.01u {vdd} 100u {vdd} 100.01u 0)
 vc4      c4       0     {vdd}
@@ -25,7 +26,7 @@ vc0      c0       0     {vdd}
 vramp    iramp    0     0.9
 vcmp     icmp     0     0.9
 
-xdac vdd 0 en init iptat c5 c4 c3 c2 c1 c0 pb nb iramp icmp kf_dac
+xdac vdd 0 en init reg_en iptat c5 c4 c3 c2 c1 c0 pb nb iramp icmp kf_dac
 
 * ---------------------------------------------------------------------------
 * Consumers

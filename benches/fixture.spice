@@ -16,9 +16,10 @@
 * ---------------------------------------------------------------------------
 * Device under test
 * ---------------------------------------------------------------------------
-xdut   vdd 0 xin outp outn iptat en init c5 c4 c3 c2 c1 c0 cal_en ramp_rst cmp  kologfilter
-xcal   vdd 0 clk en cmp init cal_en ramp_rst done c5 c4 c3 c2 c1 c0
-+      fsel f5 f4 f3 f2 f1 f0 fcal finit                                     kf_cal_cosim
+xdut   vdd 0 xin outp outn iptat en init c5 c4 c3 c2 c1 c0 cal_en reg_en ramp_rst
++      ramp_short ramp_settle cmp                                            kologfilter
+xcal   vdd 0 clk en cmp init cal_en reg_en ramp_rst ramp_short ramp_settle done
++      c5 c4 c3 c2 c1 c0 fsel f5 f4 f3 f2 f1 f0 fcal finit                   kf_cal_cosim
 
 * ---------------------------------------------------------------------------
 * Supply, bias and control

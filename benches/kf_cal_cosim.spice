@@ -5,8 +5,8 @@
 * (buf_1, buf_2, mux2_1) and defines the parameter vdd. The library is built
 * by make logic-build.
 
-.subckt kf_cal_cosim vdd vss clk en cmp init cal_en ramp_rst done c5 c4 c3 c2 c1 c0
-+ fsel f5 f4 f3 f2 f1 f0 fcal finit
+.subckt kf_cal_cosim vdd vss clk en cmp init cal_en reg_en ramp_rst ramp_short ramp_settle done
++ c5 c4 c3 c2 c1 c0 fsel f5 f4 f3 f2 f1 f0 fcal finit
 
 * ---------------------------------------------------------------------------
 * Inputs
@@ -30,9 +30,10 @@ aadc [cmp_b en_b clk_b] [cmp_d en_d clk_d] kf_cal_adc
 * ---------------------------------------------------------------------------
 
 * Vectors run from the top bit down: din = {cmp, en, clk} and
-* dout = {done, ramp_rst, cal_en, init, code}.
+* dout = {reg_en, ramp_short, ramp_settle, done, ramp_rst, cal_en, init, code}.
 alogic [cmp_d en_d clk_d]
-+ [done_d ramp_rst_d cal_en_d init_d c5_d c4_d c3_d c2_d c1_d c0_d] kf_cal_logic
++ [reg_d short_d settle_d done_d ramp_rst_d cal_en_d init_d c5_d c4_d c3_d c2_d c1_d c0_d]
++ kf_cal_logic
 .model kf_cal_logic d_cosim
 + simulation = "$ROOT/build/kf_cal_cosim.so"
 + delay      = 1n
@@ -42,8 +43,9 @@ alogic [cmp_d en_d clk_d]
 * ---------------------------------------------------------------------------
 
 * back to analog levels
-adac [done_d ramp_rst_d cal_en_d init_d c5_d c4_d c3_d c2_d c1_d c0_d]
-+ [done_a ramp_rst_a cal_en_a init_a c5_a c4_a c3_a c2_a c1_a c0_a] kf_cal_dac
+adac [reg_d short_d settle_d done_d ramp_rst_d cal_en_d init_d c5_d c4_d c3_d c2_d c1_d c0_d]
++ [reg_a short_a settle_a done_a ramp_rst_a cal_en_a init_a c5_a c4_a c3_a c2_a c1_a c0_a]
++ kf_cal_dac
 .model kf_cal_dac dac_bridge
 + out_low    = 0
 + out_high   = {vdd}
@@ -52,8 +54,11 @@ adac [done_d ramp_rst_d cal_en_d init_d c5_d c4_d c3_d c2_d c1_d c0_d]
 + t_fall     = 1n
 
 * buf_2 for the wire and gate load of the block pins
-xout_rst   ramp_rst_a           vss vss vdd vdd ramp_rst sky130_fd_sc_hd__buf_2
-xout_done  done_a               vss vss vdd vdd done     sky130_fd_sc_hd__buf_2
+xout_reg   reg_a                vss vss vdd vdd reg_en      sky130_fd_sc_hd__buf_2
+xout_rst   ramp_rst_a           vss vss vdd vdd ramp_rst    sky130_fd_sc_hd__buf_2
+xout_sht   short_a              vss vss vdd vdd ramp_short  sky130_fd_sc_hd__buf_2
+xout_set   settle_a             vss vss vdd vdd ramp_settle sky130_fd_sc_hd__buf_2
+xout_done  done_a               vss vss vdd vdd done        sky130_fd_sc_hd__buf_2
 
 * d_cosim holds its outputs at zero in .op, .ac and .noise, so those analyses
 * take code, cal_en and init from f5..f0, fcal and finit through mux2_1 with

@@ -2,7 +2,7 @@
 * kf_dac.spice  6-bit PTAT bias DAC and bias lines
 * ---------------------------------------------------------------------------
 
-.subckt kf_dac vdd vss en init iptat c5 c4 c3 c2 c1 c0 pb nb iramp icmp
+.subckt kf_dac vdd vss en init reg_en iptat c5 c4 c3 c2 c1 c0 pb nb iramp icmp
 
 * ---------------------------------------------------------------------------
 * Reference and unit cells
@@ -117,6 +117,8 @@ xon_f1           sum              en_b         leg_f1           vdd  sky130_fd_p
 * enable and boost
 xinv_en_p        en_b             en           vdd              vdd  sky130_fd_pr__pfet_01v8      w=0.42  l=0.5  as=0.122  ad=0.122  ps=1.42   pd=1.42   $ logic, long gate for low leakage
 xinv_en_n        en_b             en           vss              vss  sky130_fd_pr__nfet_01v8      w=0.42  l=0.5  as=0.122  ad=0.122  ps=1.42   pd=1.42   $ logic, long gate for low leakage
+xinv_reg_p       reg_off          reg_en       vdd              vdd  sky130_fd_pr__pfet_01v8      w=0.42  l=0.5  as=0.122  ad=0.122  ps=1.42   pd=1.42   $ logic, long gate for low leakage
+xinv_reg_n       reg_off          reg_en       vss              vss  sky130_fd_pr__nfet_01v8      w=0.42  l=0.5  as=0.122  ad=0.122  ps=1.42   pd=1.42   $ logic, long gate for low leakage
 xnand_boost_pa   boost_b          init         vdd              vdd  sky130_fd_pr__pfet_01v8      w=0.42  l=0.5  as=0.122  ad=0.122  ps=1.42   pd=1.42   $ logic, long gate for low leakage
 xnand_boost_pb   boost_b          en           vdd              vdd  sky130_fd_pr__pfet_01v8      w=0.42  l=0.5  as=0.122  ad=0.122  ps=1.42   pd=1.42   $ logic, long gate for low leakage
 xnand_boost_na   boost_b          init         nand_boost_mid   vss  sky130_fd_pr__nfet_01v8      w=0.42  l=0.5  as=0.122  ad=0.122  ps=1.42   pd=1.42   $ logic, long gate for low leakage
@@ -203,13 +205,44 @@ xsum             sum              sum          vss              vss  sky130_fd_p
 xsum_off         sum              en_b         vss              vss  sky130_fd_pr__nfet_01v8      w=0.42  l=0.5  as=0.122  ad=0.122  ps=1.42   pd=1.42   $ clear when en is low
 xramp            iramp            sum          vss              vss  sky130_fd_pr__nfet_01v8      w=2     l=8    as=0.58   ad=0.58   ps=4.58   pd=4.58   $ copy of sum diode
 xcmp             icmp             sum          vss              vss  sky130_fd_pr__nfet_01v8      w=2     l=8    as=0.58   ad=0.58   ps=4.58   pd=4.58   $ copy of sum diode
-xpb_feed         pb               sum          vss              vss  sky130_fd_pr__nfet_01v8      w=2     l=8    as=0.58   ad=0.58   ps=4.58   pd=4.58   $ copy of sum diode
+xpb_feed         pb_drain         sum          vss              vss  sky130_fd_pr__nfet_01v8      w=2     l=8    as=0.58   ad=0.58   ps=4.58   pd=4.58   $ copy of sum diode
 
 * ---------------------------------------------------------------------------
 * Line pb
 * ---------------------------------------------------------------------------
-xpb              pb               pb           vdd              vdd  sky130_fd_pr__pfet_01v8      w=16    l=4    as=4.64   ad=4.64   ps=32.6   pd=32.6   $ consumer geometry
+* While reg_en is high the pb diode is opened and an amplifier drives pb from
+* the diode's drain. The diode still carries exactly the sum current at the
+* same drain voltage, so the level is that of the plain diode, but the line
+* settles within a reset. Copies of the diode would leave their own mismatch
+* on the line when released. At the hand-over the amplifier's inputs, output
+* and tail gate are switched off, because the gate charge of its pair and
+* tail would otherwise kick pb and the sum by 20 to 90 mV.
+xpb              pb_drain         pb           vdd              vdd  sky130_fd_pr__pfet_01v8      w=16    l=4    as=4.64   ad=4.64   ps=32.6   pd=32.6   $ consumer geometry
+xpb_close_n      pb_drain         reg_off      pb               vss  sky130_fd_pr__nfet_01v8      w=1     l=0.5  as=0.29   ad=0.29   ps=2.58   pd=2.58   $ diode switch, closed after calibration
+xpb_close_p      pb_drain         reg_en       pb               vdd  sky130_fd_pr__pfet_01v8      w=1     l=0.5  as=0.29   ad=0.29   ps=2.58   pd=2.58   $ diode switch, closed after calibration
+xpb_comp         pb_drain         vdd                                sky130_fd_pr__cap_mim_m3_1   w=12    l=12                                           $ 0.29 pF with the amplifier's input, crossover a third of its pole on pb
 xpb_off          pb               en           vdd              vdd  sky130_fd_pr__pfet_01v8      w=0.42  l=0.5  as=0.122  ad=0.122  ps=1.42   pd=1.42   $ park at vdd when en is low
+
+* pb amplifier, unity gain from pb_drain to pb
+* The lvt nfet pair keeps its tail in saturation with pb at 0.6 V (ss_cold).
+* Its tail follows the sum current, so the amplifier's bandwidth keeps its
+* ratio to the diode's over the whole code range.
+xamp_tail        amp_tail         amp_bias     vss              vss  sky130_fd_pr__nfet_01v8      w=70    l=2    as=20.3   ad=20.3   ps=141    pd=141    $ about 140 sum currents
+xamp_bias_n      amp_bias         reg_en       sum              vss  sky130_fd_pr__nfet_01v8      w=1     l=0.5  as=0.29   ad=0.29   ps=2.58   pd=2.58   $ transmission gate, switches the tail at its gate
+xamp_bias_p      amp_bias         reg_off      sum              vdd  sky130_fd_pr__pfet_01v8      w=1     l=0.5  as=0.29   ad=0.29   ps=2.58   pd=2.58   $ transmission gate, switches the tail at its gate
+xamp_bias_off    amp_bias         reg_off      vss              vss  sky130_fd_pr__nfet_01v8      w=0.42  l=0.5  as=0.122  ad=0.122  ps=1.42   pd=1.42   $ tail off after calibration
+xamp_in          amp_mirror       amp_inp      amp_tail         amp_tail sky130_fd_pr__nfet_01v8_lvt  w=80    l=2    as=23.2   ad=23.2   ps=161    pd=161    $ weak inversion for transconductance
+xamp_fb          amp_out          amp_inn      amp_tail         amp_tail sky130_fd_pr__nfet_01v8_lvt  w=80    l=2    as=23.2   ad=23.2   ps=161    pd=161    $ weak inversion for transconductance
+xamp_up          amp_mirror       amp_mirror   vdd              vdd  sky130_fd_pr__pfet_01v8      w=8     l=2    as=2.32   ad=2.32   ps=16.6   pd=16.6   $ mirror load
+xamp_out         amp_out          amp_mirror   vdd              vdd  sky130_fd_pr__pfet_01v8      w=8     l=2    as=2.32   ad=2.32   ps=16.6   pd=16.6   $ mirror load
+
+* amplifier switches, inputs and output
+xamp_inp_n       amp_inp          reg_en       pb_drain         vss  sky130_fd_pr__nfet_01v8      w=1     l=0.5  as=0.29   ad=0.29   ps=2.58   pd=2.58   $ transmission gate
+xamp_inp_p       amp_inp          reg_off      pb_drain         vdd  sky130_fd_pr__pfet_01v8      w=1     l=0.5  as=0.29   ad=0.29   ps=2.58   pd=2.58   $ transmission gate
+xamp_inn_n       amp_inn          reg_en       pb               vss  sky130_fd_pr__nfet_01v8      w=1     l=0.5  as=0.29   ad=0.29   ps=2.58   pd=2.58   $ transmission gate
+xamp_inn_p       amp_inn          reg_off      pb               vdd  sky130_fd_pr__pfet_01v8      w=1     l=0.5  as=0.29   ad=0.29   ps=2.58   pd=2.58   $ transmission gate
+xamp_out_n       amp_out          reg_en       pb               vss  sky130_fd_pr__nfet_01v8      w=2     l=0.5  as=0.58   ad=0.58   ps=4.58   pd=4.58   $ transmission gate, carries the slew current
+xamp_out_p       amp_out          reg_off      pb               vdd  sky130_fd_pr__pfet_01v8      w=2     l=0.5  as=0.58   ad=0.58   ps=4.58   pd=4.58   $ transmission gate, carries the slew current
 
 * ---------------------------------------------------------------------------
 * Line nb
@@ -223,36 +256,10 @@ xnb_off          nb               en_b         vss              vss  sky130_fd_p
 * ---------------------------------------------------------------------------
 * Start boost
 * ---------------------------------------------------------------------------
-* While init is high, eight copies of the pb branch and four of the nb branch
-* run beside the main ones at the same current density, so the lines land on
-* their final voltage. The copies are gated at their gates and drains, which
-* keeps the release charge off the sum node.
-
-* sum gate for pb copies
-xsg_n            sum_boost        boost        sum              vss  sky130_fd_pr__nfet_01v8      w=1     l=0.5  as=0.29   ad=0.29   ps=2.58   pd=2.58   $ transmission gate
-xsg_p            sum_boost        boost_b      sum              vdd  sky130_fd_pr__pfet_01v8      w=1     l=0.5  as=0.29   ad=0.29   ps=2.58   pd=2.58   $ transmission gate
-xsg_off          sum_boost        boost_b      vss              vss  sky130_fd_pr__nfet_01v8      w=0.42  l=0.5  as=0.122  ad=0.122  ps=1.42   pd=1.42   $ copies off after init
-
-* pb copies
-xpbc_d0          pb_boost         pb_boost     vdd              vdd  sky130_fd_pr__pfet_01v8      w=16    l=4    as=4.64   ad=4.64   ps=32.6   pd=32.6   $ copy of pb diode
-xpbc_s0          pb_boost         sum_boost    vss              vss  sky130_fd_pr__nfet_01v8      w=2     l=8    as=0.58   ad=0.58   ps=4.58   pd=4.58   $ copy of pb feed
-xpbc_d1          pb_boost         pb_boost     vdd              vdd  sky130_fd_pr__pfet_01v8      w=16    l=4    as=4.64   ad=4.64   ps=32.6   pd=32.6   $ copy of pb diode
-xpbc_s1          pb_boost         sum_boost    vss              vss  sky130_fd_pr__nfet_01v8      w=2     l=8    as=0.58   ad=0.58   ps=4.58   pd=4.58   $ copy of pb feed
-xpbc_d2          pb_boost         pb_boost     vdd              vdd  sky130_fd_pr__pfet_01v8      w=16    l=4    as=4.64   ad=4.64   ps=32.6   pd=32.6   $ copy of pb diode
-xpbc_s2          pb_boost         sum_boost    vss              vss  sky130_fd_pr__nfet_01v8      w=2     l=8    as=0.58   ad=0.58   ps=4.58   pd=4.58   $ copy of pb feed
-xpbc_d3          pb_boost         pb_boost     vdd              vdd  sky130_fd_pr__pfet_01v8      w=16    l=4    as=4.64   ad=4.64   ps=32.6   pd=32.6   $ copy of pb diode
-xpbc_s3          pb_boost         sum_boost    vss              vss  sky130_fd_pr__nfet_01v8      w=2     l=8    as=0.58   ad=0.58   ps=4.58   pd=4.58   $ copy of pb feed
-xpbc_d4          pb_boost         pb_boost     vdd              vdd  sky130_fd_pr__pfet_01v8      w=16    l=4    as=4.64   ad=4.64   ps=32.6   pd=32.6   $ copy of pb diode
-xpbc_s4          pb_boost         sum_boost    vss              vss  sky130_fd_pr__nfet_01v8      w=2     l=8    as=0.58   ad=0.58   ps=4.58   pd=4.58   $ copy of pb feed
-xpbc_d5          pb_boost         pb_boost     vdd              vdd  sky130_fd_pr__pfet_01v8      w=16    l=4    as=4.64   ad=4.64   ps=32.6   pd=32.6   $ copy of pb diode
-xpbc_s5          pb_boost         sum_boost    vss              vss  sky130_fd_pr__nfet_01v8      w=2     l=8    as=0.58   ad=0.58   ps=4.58   pd=4.58   $ copy of pb feed
-xpbc_d6          pb_boost         pb_boost     vdd              vdd  sky130_fd_pr__pfet_01v8      w=16    l=4    as=4.64   ad=4.64   ps=32.6   pd=32.6   $ copy of pb diode
-xpbc_s6          pb_boost         sum_boost    vss              vss  sky130_fd_pr__nfet_01v8      w=2     l=8    as=0.58   ad=0.58   ps=4.58   pd=4.58   $ copy of pb feed
-xpbc_d7          pb_boost         pb_boost     vdd              vdd  sky130_fd_pr__pfet_01v8      w=16    l=4    as=4.64   ad=4.64   ps=32.6   pd=32.6   $ copy of pb diode
-xpbc_s7          pb_boost         sum_boost    vss              vss  sky130_fd_pr__nfet_01v8      w=2     l=8    as=0.58   ad=0.58   ps=4.58   pd=4.58   $ copy of pb feed
-xpbc_off         pb_boost         boost        vdd              vdd  sky130_fd_pr__pfet_01v8      w=0.42  l=0.5  as=0.122  ad=0.122  ps=1.42   pd=1.42   $ copies off after init
-xpbc_n           pb_boost         boost        pb               vss  sky130_fd_pr__nfet_01v8      w=1     l=0.5  as=0.29   ad=0.29   ps=2.58   pd=2.58   $ transmission gate
-xpbc_p           pb_boost         boost_b      pb               vdd  sky130_fd_pr__pfet_01v8      w=1     l=0.5  as=0.29   ad=0.29   ps=2.58   pd=2.58   $ transmission gate
+* While init is high, four copies of the nb branch run beside the main one at
+* the same current density, so the line lands on its final voltage. The
+* copies are gated at their gates and drains, which keeps the release charge
+* off the pb line.
 
 * pb gate for nb copies
 xpg_n            pb_gate          boost        pb               vss  sky130_fd_pr__nfet_01v8      w=1     l=0.5  as=0.29   ad=0.29   ps=2.58   pd=2.58   $ transmission gate

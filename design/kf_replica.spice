@@ -2,62 +2,39 @@
 * kf_replica.spice  calibration ramp and threshold reference
 * ---------------------------------------------------------------------------
 
-.subckt kf_replica vdd vss cal_en ramp_rst iramp ramp vhi
+.subckt kf_replica vdd vss pb cal_en init ramp_rst ramp_short ramp_settle iramp ramp vhi
 
 * ---------------------------------------------------------------------------
 * Control logic
 * ---------------------------------------------------------------------------
+* The reset phases come from kf_cal. The ramp capacitor is shorted while
+* ramp_short is high, and the ramp sits on the shared follower while
+* ramp_settle is high.
 
 * enable and reset inverters
 xoffp   cal_off   cal_en    vdd       vdd       sky130_fd_pr__pfet_01v8     w=1     l=0.5   as=0.29  ad=0.29  ps=2.58 pd=2.58  $ long channel against idle leakage
 xoffn   cal_off   cal_en    vss       vss       sky130_fd_pr__nfet_01v8     w=0.42  l=0.5   as=0.122 ad=0.122 ps=1.42 pd=1.42  $ long channel against idle leakage
 xrunp   run       ramp_rst  vdd       vdd       sky130_fd_pr__pfet_01v8     w=1     l=0.5   as=0.29  ad=0.29  ps=2.58 pd=2.58  $ long channel against idle leakage
 xrunn   run       ramp_rst  vss       vss       sky130_fd_pr__nfet_01v8     w=0.42  l=0.5   as=0.122 ad=0.122 ps=1.42 pd=1.42  $ long channel against idle leakage
+xinitp  init_n    init      vdd       vdd       sky130_fd_pr__pfet_01v8     w=1     l=0.5   as=0.29  ad=0.29  ps=2.58 pd=2.58  $ long channel against idle leakage
+xinitn  init_n    init      vss       vss       sky130_fd_pr__nfet_01v8     w=0.42  l=0.5   as=0.122 ad=0.122 ps=1.42 pd=1.42  $ long channel against idle leakage
+xholdp  hold_n    ramp_settle vdd     vdd       sky130_fd_pr__pfet_01v8     w=1     l=0.5   as=0.29  ad=0.29  ps=2.58 pd=2.58  $ long channel against idle leakage
+xholdn  hold_n    ramp_settle vss     vss       sky130_fd_pr__nfet_01v8     w=0.42  l=0.5   as=0.122 ad=0.122 ps=1.42 pd=1.42  $ long channel against idle leakage
 
-* boost pulse delay
-* The falling edge is starved to 2 I_f into a MIM load, so the boost pulse
-* lasts about 0.6 us and the charge it removes does not depend on I_f.
-xslowp  slow      ramp_rst  vdd       vdd       sky130_fd_pr__pfet_01v8     w=1     l=0.15  as=0.29  ad=0.29  ps=2.58 pd=2.58  $ fast recovery at release
-xslown  slow      ramp_rst  slow_x    vss       sky130_fd_pr__nfet_01v8     w=1     l=0.15  as=0.29  ad=0.29  ps=2.58 pd=2.58  $ switch of the starved edge
-xslowi  slow_x    nbias     vss       vss       sky130_fd_pr__nfet_01v8     w=2     l=4     as=0.58  ad=0.58  ps=4.58 pd=4.58  $ 2 I_f from the nbias line
-xslowc  slow      vss                           sky130_fd_pr__cap_mim_m3_1  w=10    l=10                                       $ 0.21 pF sets the pulse length
-xsharpp sharp     slow      vdd       vdd       sky130_fd_pr__pfet_01v8     w=1     l=0.5   as=0.29  ad=0.29  ps=2.58 pd=2.58  $ long channel against idle leakage
-xsharpn sharp     slow      vss       vss       sky130_fd_pr__nfet_01v8     w=0.42  l=0.5   as=0.122 ad=0.122 ps=1.42 pd=1.42  $ long channel against idle leakage
-xlatenp late_n    sharp     vdd       vdd       sky130_fd_pr__pfet_01v8     w=1     l=0.5   as=0.29  ad=0.29  ps=2.58 pd=2.58  $ long channel against idle leakage
-xlatenn late_n    sharp     vss       vss       sky130_fd_pr__nfet_01v8     w=0.42  l=0.5   as=0.122 ad=0.122 ps=1.42 pd=1.42  $ long channel against idle leakage
-
-* fine phase delay, about 1.5 us
-xfslowp fslow     ramp_rst  vdd       vdd       sky130_fd_pr__pfet_01v8     w=1     l=0.15  as=0.29  ad=0.29  ps=2.58 pd=2.58  $ fast recovery at release
-xfslown fslow     ramp_rst  fslow_x   vss       sky130_fd_pr__nfet_01v8     w=1     l=0.15  as=0.29  ad=0.29  ps=2.58 pd=2.58  $ switch of the starved edge
-xfslowi fslow_x   nbias     vss       vss       sky130_fd_pr__nfet_01v8     w=2     l=4     as=0.58  ad=0.58  ps=4.58 pd=4.58  $ 2 I_f from the nbias line
-xfslowc fslow     vss                           sky130_fd_pr__cap_mim_m3_1  w=14    l=14                                       $ 0.40 pF sets the coarse phase length
-xfinep  fine      fslow     vdd       vdd       sky130_fd_pr__pfet_01v8     w=1     l=0.5   as=0.29  ad=0.29  ps=2.58 pd=2.58  $ long channel against idle leakage
-xfinen  fine      fslow     vss       vss       sky130_fd_pr__nfet_01v8     w=0.42  l=0.5   as=0.122 ad=0.122 ps=1.42 pd=1.42  $ long channel against idle leakage
-xfinenp fine_n    fine      vdd       vdd       sky130_fd_pr__pfet_01v8     w=1     l=0.5   as=0.29  ad=0.29  ps=2.58 pd=2.58  $ long channel against idle leakage
-xfinenn fine_n    fine      vss       vss       sky130_fd_pr__nfet_01v8     w=0.42  l=0.5   as=0.122 ad=0.122 ps=1.42 pd=1.42  $ long channel against idle leakage
-
-* hold switch drive, ramp_rst and fine
-xhfpa   hold_n    ramp_rst  vdd       vdd       sky130_fd_pr__pfet_01v8     w=1     l=0.5   as=0.29  ad=0.29  ps=2.58 pd=2.58  $ long channel against idle leakage
-xhfpb   hold_n    fine      vdd       vdd       sky130_fd_pr__pfet_01v8     w=1     l=0.5   as=0.29  ad=0.29  ps=2.58 pd=2.58  $ long channel against idle leakage
-xhfna   hold_n    ramp_rst  hold_x    vss       sky130_fd_pr__nfet_01v8     w=0.42  l=0.5   as=0.122 ad=0.122 ps=1.42 pd=1.42  $ long channel against idle leakage
-xhfnb   hold_x    fine      vss       vss       sky130_fd_pr__nfet_01v8     w=0.42  l=0.5   as=0.122 ad=0.122 ps=1.42 pd=1.42  $ long channel against idle leakage
-xholdp  hold      hold_n    vdd       vdd       sky130_fd_pr__pfet_01v8     w=1     l=0.5   as=0.29  ad=0.29  ps=2.58 pd=2.58  $ long channel against idle leakage
-xholdn  hold      hold_n    vss       vss       sky130_fd_pr__nfet_01v8     w=0.42  l=0.5   as=0.122 ad=0.122 ps=1.42 pd=1.42  $ long channel against idle leakage
-
-* coarse switch drive, ramp_rst and fine_n
-xcspa   coarse_n  ramp_rst  vdd       vdd       sky130_fd_pr__pfet_01v8     w=1     l=0.5   as=0.29  ad=0.29  ps=2.58 pd=2.58  $ long channel against idle leakage
-xcspb   coarse_n  fine_n    vdd       vdd       sky130_fd_pr__pfet_01v8     w=1     l=0.5   as=0.29  ad=0.29  ps=2.58 pd=2.58  $ long channel against idle leakage
-xcsna   coarse_n  ramp_rst  coarse_x  vss       sky130_fd_pr__nfet_01v8     w=0.42  l=0.5   as=0.122 ad=0.122 ps=1.42 pd=1.42  $ long channel against idle leakage
-xcsnb   coarse_x  fine_n    vss       vss       sky130_fd_pr__nfet_01v8     w=0.42  l=0.5   as=0.122 ad=0.122 ps=1.42 pd=1.42  $ long channel against idle leakage
-xcoarp  coarse_on coarse_n  vdd       vdd       sky130_fd_pr__pfet_01v8     w=1     l=0.5   as=0.29  ad=0.29  ps=2.58 pd=2.58  $ long channel against idle leakage
-xcoarn  coarse_on coarse_n  vss       vss       sky130_fd_pr__nfet_01v8     w=0.42  l=0.5   as=0.122 ad=0.122 ps=1.42 pd=1.42  $ long channel against idle leakage
+* short switch drive
+xshtp   short_n   ramp_short vdd      vdd       sky130_fd_pr__pfet_01v8     w=1     l=0.5   as=0.29  ad=0.29  ps=2.58 pd=2.58  $ long channel against idle leakage
+xshtn   short_n   ramp_short vss      vss       sky130_fd_pr__nfet_01v8     w=0.42  l=0.5   as=0.122 ad=0.122 ps=1.42 pd=1.42  $ long channel against idle leakage
 
 * follower gate select
-* The high switch closes four gate delays after release, once the hold
-* switch has opened, so the ramp never sees the high node. The low switch
-* closes three gate delays after the reset edge, once vhi has been let go.
-xrstbp  rst_buf   run       vdd       vdd       sky130_fd_pr__pfet_01v8     w=1     l=0.5   as=0.29  ad=0.29  ps=2.58 pd=2.58  $ long channel against idle leakage
-xrstbn  rst_buf   run       vss       vss       sky130_fd_pr__nfet_01v8     w=0.42  l=0.5   as=0.122 ad=0.122 ps=1.42 pd=1.42  $ long channel against idle leakage
+* The high switch closes four gate delays after ramp_rst and ramp_settle
+* have both fallen, once the hold switch is open, so the ramp never sees
+* the high node. The low switch closes two gate delays after the reset edge.
+xselap  sel_x     ramp_rst  vdd       vdd       sky130_fd_pr__pfet_01v8     w=2     l=0.5   as=0.58  ad=0.58  ps=4.58 pd=4.58  $ series pull-up of NOR
+xselbp  sel_a     ramp_settle sel_x   vdd       sky130_fd_pr__pfet_01v8     w=2     l=0.5   as=0.58  ad=0.58  ps=4.58 pd=4.58  $ series pull-up of NOR
+xselan  sel_a     ramp_rst  vss       vss       sky130_fd_pr__nfet_01v8     w=0.42  l=0.5   as=0.122 ad=0.122 ps=1.42 pd=1.42  $ long channel against idle leakage
+xselbn  sel_a     ramp_settle vss     vss       sky130_fd_pr__nfet_01v8     w=0.42  l=0.5   as=0.122 ad=0.122 ps=1.42 pd=1.42  $ long channel against idle leakage
+xrstbp  rst_buf   sel_a     vdd       vdd       sky130_fd_pr__pfet_01v8     w=1     l=0.5   as=0.29  ad=0.29  ps=2.58 pd=2.58  $ long channel against idle leakage
+xrstbn  rst_buf   sel_a     vss       vss       sky130_fd_pr__nfet_01v8     w=0.42  l=0.5   as=0.122 ad=0.122 ps=1.42 pd=1.42  $ long channel against idle leakage
 xseldp  sel_d     rst_buf   vdd       vdd       sky130_fd_pr__pfet_01v8     w=1     l=0.5   as=0.29  ad=0.29  ps=2.58 pd=2.58  $ long channel against idle leakage
 xseldn  sel_d     rst_buf   vss       vss       sky130_fd_pr__nfet_01v8     w=0.42  l=0.5   as=0.122 ad=0.122 ps=1.42 pd=1.42  $ long channel against idle leakage
 xselhp  pick_high sel_d     vdd       vdd       sky130_fd_pr__pfet_01v8     w=1     l=0.5   as=0.29  ad=0.29  ps=2.58 pd=2.58  $ long channel against idle leakage
@@ -76,7 +53,35 @@ xconip  connect_n connect   vdd       vdd       sky130_fd_pr__pfet_01v8     w=1 
 xconin  connect_n connect   vss       vss       sky130_fd_pr__nfet_01v8     w=0.42  l=0.5   as=0.122 ad=0.122 ps=1.42 pd=1.42  $ long channel against idle leakage
 
 * ---------------------------------------------------------------------------
-* Ramp reference line
+* Bias lines
+* ---------------------------------------------------------------------------
+* Each nfet line of the replica takes one core unit from pb, so the lines
+* come up within a few microseconds of enable and settle with pb after a
+* code step, well before the settle phase of the reset.
+
+* sources on the pb line, off with cal_en
+xnbsrc  nbias_s   pb        vdd       vdd       sky130_fd_pr__pfet_01v8     w=16    l=4     as=4.64  ad=4.64  ps=32.6 pd=32.6  $ core unit, I_f
+xnbsw   nbias     cal_off   nbias_s   vdd       sky130_fd_pr__pfet_01v8     w=1     l=0.5   as=0.29  ad=0.29  ps=2.58 pd=2.58  $ enable
+xnfsrc  nfol_s    pb        vdd       vdd       sky130_fd_pr__pfet_01v8     w=16    l=4     as=4.64  ad=4.64  ps=32.6 pd=32.6  $ core unit, I_f
+xnfsw   nfollow   cal_off   nfol_s    vdd       sky130_fd_pr__pfet_01v8     w=1     l=0.5   as=0.29  ad=0.29  ps=2.58 pd=2.58  $ enable
+xvcsrc  vcas_s    pb        vdd       vdd       sky130_fd_pr__pfet_01v8     w=16    l=4     as=4.64  ad=4.64  ps=32.6 pd=32.6  $ core unit, I_f
+xvcsw   vcas      cal_off   vcas_s    vdd       sky130_fd_pr__pfet_01v8     w=1     l=0.5   as=0.29  ad=0.29  ps=2.58 pd=2.58  $ enable
+
+* nfet line at I_f
+xnbias  nbias     nbias     nbias_1   vss       sky130_fd_pr__nfet_01v8     w=2     l=0.5   as=0.58  ad=0.58  ps=4.58 pd=4.58  $ cascode half, 24x the aspect
+xnbiasc nbias_1   nbias     vss       vss       sky130_fd_pr__nfet_01v8     w=1     l=4     as=0.29  ad=0.29  ps=2.58 pd=2.58  $ short enough for fast settling
+xnboff  nbias     cal_off   vss       vss       sky130_fd_pr__nfet_01v8     w=0.42  l=2     as=0.122 ad=0.122 ps=1.42 pd=1.42  $ parks the line, long against leakage
+
+* follower sink line at I_f
+xnfol   nfollow   nfollow   vss       vss       sky130_fd_pr__nfet_01v8     w=1     l=4     as=0.29  ad=0.29  ps=2.58 pd=2.58  $ small sink gates for a fast start
+xnfoff  nfollow   cal_off   vss       vss       sky130_fd_pr__nfet_01v8     w=0.42  l=2     as=0.122 ad=0.122 ps=1.42 pd=1.42  $ parks the line, long against leakage
+
+* cascode gate of the follower sink, about 0.12 V above its VGS
+xvcas   vcas      vcas      vss       vss       sky130_fd_pr__nfet_01v8     w=1.5   l=20    as=0.435 ad=0.435 ps=3.58 pd=3.58  $ 1/640 of the cascode aspect at I_f
+xvcoff  vcas      cal_off   vss       vss       sky130_fd_pr__nfet_01v8     w=0.42  l=2     as=0.122 ad=0.122 ps=1.42 pd=1.42  $ parks the line, long against leakage
+
+* ---------------------------------------------------------------------------
+* Ramp source
 * ---------------------------------------------------------------------------
 
 * iramp switch and power-down
@@ -104,77 +109,36 @@ xrmp5a  rmp_5     ref       vdd       vdd       sky130_fd_pr__pfet_01v8     w=1 
 xrmp5b  source    ref       rmp_5     vdd       sky130_fd_pr__pfet_01v8     w=4     l=2     as=1.16  ad=1.16  ps=8.58 pd=8.58  $ cascode half
 
 * ramp steering
-* Both switches stay saturated, so the source node sits at the same VSG in
-* reset and ramp and dumps no charge onto the ramp at release.
+* In reset the ramp current goes to the floor, as it does through the
+* capacitor while the ramp runs, and the source node sits at nearly the
+* same level in both phases.
 xtoramp ramp      ramp_rst  source    vdd       sky130_fd_pr__pfet_01v8_lvt w=0.42  l=0.5   as=0.122 ad=0.122 ps=1.42 pd=1.42  $ small, 0.5 um long against off leakage
-xtodump vss       run       source    vdd       sky130_fd_pr__pfet_01v8_lvt w=0.42  l=0.5   as=0.122 ad=0.122 ps=1.42 pd=1.42  $ matches the ramp switch
-
-* auxiliary branch, three units for I_f
-xaux1a  aux_1     ref       vdd       vdd       sky130_fd_pr__pfet_01v8     w=1     l=12    as=0.29  ad=0.29  ps=2.58 pd=2.58  $ unit of the ramp mirror
-xaux1b  nbias     ref       aux_1     vdd       sky130_fd_pr__pfet_01v8     w=4     l=2     as=1.16  ad=1.16  ps=8.58 pd=8.58  $ cascode half
-xaux2a  aux_2     ref       vdd       vdd       sky130_fd_pr__pfet_01v8     w=1     l=12    as=0.29  ad=0.29  ps=2.58 pd=2.58  $ unit of the ramp mirror
-xaux2b  nbias     ref       aux_2     vdd       sky130_fd_pr__pfet_01v8     w=4     l=2     as=1.16  ad=1.16  ps=8.58 pd=8.58  $ cascode half
-xaux3a  aux_3     ref       vdd       vdd       sky130_fd_pr__pfet_01v8     w=1     l=12    as=0.29  ad=0.29  ps=2.58 pd=2.58  $ unit of the ramp mirror
-xaux3b  nbias     ref       aux_3     vdd       sky130_fd_pr__pfet_01v8     w=4     l=2     as=1.16  ad=1.16  ps=8.58 pd=8.58  $ cascode half
-
-* pair branch, one unit for I_f/3
-xauxpa  auxp_1    ref       vdd       vdd       sky130_fd_pr__pfet_01v8     w=1     l=12    as=0.29  ad=0.29  ps=2.58 pd=2.58  $ unit of the ramp mirror
-xauxpb  npair     ref       auxp_1    vdd       sky130_fd_pr__pfet_01v8     w=4     l=2     as=1.16  ad=1.16  ps=8.58 pd=8.58  $ cascode half
-
-* cascode bias branch, one unit for I_f/3
-xauxca  auxc_1    ref       vdd       vdd       sky130_fd_pr__pfet_01v8     w=1     l=12    as=0.29  ad=0.29  ps=2.58 pd=2.58  $ unit of the ramp mirror
-xauxcb  vcas      ref       auxc_1    vdd       sky130_fd_pr__pfet_01v8     w=4     l=2     as=1.16  ad=1.16  ps=8.58 pd=8.58  $ cascode half
-
-* follower branch, one unit for I_f/3
-xauxfa  auxf_1    ref       vdd       vdd       sky130_fd_pr__pfet_01v8     w=1     l=12    as=0.29  ad=0.29  ps=2.58 pd=2.58  $ unit of the ramp mirror
-xauxfb  nfollow   ref       auxf_1    vdd       sky130_fd_pr__pfet_01v8     w=4     l=2     as=1.16  ad=1.16  ps=8.58 pd=8.58  $ cascode half
-
-* ---------------------------------------------------------------------------
-* Bias lines
-* ---------------------------------------------------------------------------
-
-* nfet line at I_f
-xnbias  nbias     nbias     nbias_1   vss       sky130_fd_pr__nfet_01v8     w=2     l=0.5   as=0.58  ad=0.58  ps=4.58 pd=4.58  $ cascode half, 24x the aspect
-xnbiasc nbias_1   nbias     vss       vss       sky130_fd_pr__nfet_01v8     w=1     l=4     as=0.29  ad=0.29  ps=2.58 pd=2.58  $ short enough for fast settling
-xnboff  nbias     cal_off   vss       vss       sky130_fd_pr__nfet_01v8     w=0.42  l=2     as=0.122 ad=0.122 ps=1.42 pd=1.42  $ parks the line, long against leakage
-
-* The shared follower sink has its own line, away from the boost and the
-* coarse follower, so its current is the same in both phases.
-xnfol   nfollow   nfollow   vss       vss       sky130_fd_pr__nfet_01v8     w=1     l=4     as=0.29  ad=0.29  ps=2.58 pd=2.58  $ I_f/3 line for the follower sink
-xnfoff  nfollow   cal_off   vss       vss       sky130_fd_pr__nfet_01v8     w=0.42  l=2     as=0.122 ad=0.122 ps=1.42 pd=1.42  $ parks the line, long against leakage
-
-* cascode gate of the follower sink, about 0.12 V above its VGS
-xvcas   vcas      vcas      vss       vss       sky130_fd_pr__nfet_01v8     w=0.5   l=20    as=0.145 ad=0.145 ps=1.58 pd=1.58  $ 1/2300 of the cascode aspect
-xvcoff  vcas      cal_off   vss       vss       sky130_fd_pr__nfet_01v8     w=0.42  l=2     as=0.122 ad=0.122 ps=1.42 pd=1.42  $ parks the line, long against leakage
-
-* The threshold pair has its own nfet line, so that boost and follower
-* transients on nbias never move the low node.
-xnpair  npair     npair     npair_1   vss       sky130_fd_pr__nfet_01v8     w=2     l=0.5   as=0.58  ad=0.58  ps=4.58 pd=4.58  $ cascode half, 24x the aspect
-xnpairc npair_1   npair     vss       vss       sky130_fd_pr__nfet_01v8     w=1     l=4     as=0.29  ad=0.29  ps=2.58 pd=2.58  $ I_f/3 line for the pair
-xnpoff  npair     cal_off   vss       vss       sky130_fd_pr__nfet_01v8     w=0.42  l=2     as=0.122 ad=0.122 ps=1.42 pd=1.42  $ parks the line, long against leakage
-
-* pfet line for the threshold pair, 4 I_f
-xfeed   pbias     npair     feed_1    vss       sky130_fd_pr__nfet_01v8     w=24    l=0.5   as=6.96  ad=6.96  ps=48.6 pd=48.6  $ cascode half
-xfeedc  feed_1    npair     vss       vss       sky130_fd_pr__nfet_01v8     w=12    l=4     as=3.48  ad=3.48  ps=24.6 pd=24.6  $ 4 I_f into the pfet diode
-xpb1    pbias     pbias     vdd       vdd       sky130_fd_pr__pfet_01v8     w=2     l=16    as=0.58  ad=0.58  ps=4.58 pd=4.58  $ 32 um^2 unit of I_f
-xpb2    pbias     pbias     vdd       vdd       sky130_fd_pr__pfet_01v8     w=2     l=16    as=0.58  ad=0.58  ps=4.58 pd=4.58  $ 32 um^2 unit of I_f
-xpb3    pbias     pbias     vdd       vdd       sky130_fd_pr__pfet_01v8     w=2     l=16    as=0.58  ad=0.58  ps=4.58 pd=4.58  $ 32 um^2 unit of I_f
-xpb4    pbias     pbias     vdd       vdd       sky130_fd_pr__pfet_01v8     w=2     l=16    as=0.58  ad=0.58  ps=4.58 pd=4.58  $ 32 um^2 unit of I_f
-xpboff  pbias     cal_en    vdd       vdd       sky130_fd_pr__pfet_01v8     w=1     l=1     as=0.29  ad=0.29  ps=2.58 pd=2.58  $ parks the line, long against leakage
+xtodump floor     run       source    vdd       sky130_fd_pr__pfet_01v8_lvt w=0.42  l=0.5   as=0.122 ad=0.122 ps=1.42 pd=1.42  $ matches the ramp switch
 
 * ---------------------------------------------------------------------------
 * Threshold pair, 64:1 density
 * ---------------------------------------------------------------------------
+* The pair's sources are units of the core on the pb line, so the pair runs
+* at the core's density and follows every code step as fast as pb does.
 
-xlows   low       pbias     vdd       vdd       sky130_fd_pr__pfet_01v8     w=2     l=16    as=0.58  ad=0.58  ps=4.58 pd=4.58  $ I_f into the low device
-xhighs1 high      pbias     vdd       vdd       sky130_fd_pr__pfet_01v8     w=2     l=16    as=0.58  ad=0.58  ps=4.58 pd=4.58  $ 8 I_f into the high device
-xhighs2 high      pbias     vdd       vdd       sky130_fd_pr__pfet_01v8     w=2     l=16    as=0.58  ad=0.58  ps=4.58 pd=4.58  $ 8 I_f into the high device
-xhighs3 high      pbias     vdd       vdd       sky130_fd_pr__pfet_01v8     w=2     l=16    as=0.58  ad=0.58  ps=4.58 pd=4.58  $ 8 I_f into the high device
-xhighs4 high      pbias     vdd       vdd       sky130_fd_pr__pfet_01v8     w=2     l=16    as=0.58  ad=0.58  ps=4.58 pd=4.58  $ 8 I_f into the high device
-xhighs5 high      pbias     vdd       vdd       sky130_fd_pr__pfet_01v8     w=2     l=16    as=0.58  ad=0.58  ps=4.58 pd=4.58  $ 8 I_f into the high device
-xhighs6 high      pbias     vdd       vdd       sky130_fd_pr__pfet_01v8     w=2     l=16    as=0.58  ad=0.58  ps=4.58 pd=4.58  $ 8 I_f into the high device
-xhighs7 high      pbias     vdd       vdd       sky130_fd_pr__pfet_01v8     w=2     l=16    as=0.58  ad=0.58  ps=4.58 pd=4.58  $ 8 I_f into the high device
-xhighs8 high      pbias     vdd       vdd       sky130_fd_pr__pfet_01v8     w=2     l=16    as=0.58  ad=0.58  ps=4.58 pd=4.58  $ 8 I_f into the high device
+* sources, one unit for the low node and eight for the high node
+* While init is high, three more units charge the low node and its copy,
+* which would otherwise take about 10 us at ss_cold.
+xlows   low_s     pb        vdd       vdd       sky130_fd_pr__pfet_01v8     w=16    l=4     as=4.64  ad=4.64  ps=32.6 pd=32.6  $ core unit, I_f
+xlowsw  low       cal_off   low_s     vdd       sky130_fd_pr__pfet_01v8     w=1     l=0.5   as=0.29  ad=0.29  ps=2.58 pd=2.58  $ enable
+xlowh1  low_h     pb        vdd       vdd       sky130_fd_pr__pfet_01v8     w=16    l=4     as=4.64  ad=4.64  ps=32.6 pd=32.6  $ start helper, core unit
+xlowh2  low_h     pb        vdd       vdd       sky130_fd_pr__pfet_01v8     w=16    l=4     as=4.64  ad=4.64  ps=32.6 pd=32.6  $ start helper, core unit
+xlowh3  low_h     pb        vdd       vdd       sky130_fd_pr__pfet_01v8     w=16    l=4     as=4.64  ad=4.64  ps=32.6 pd=32.6  $ start helper, core unit
+xlowhs  low       init_n    low_h     vdd       sky130_fd_pr__pfet_01v8     w=1     l=0.5   as=0.29  ad=0.29  ps=2.58 pd=2.58  $ start switch
+xhighs1 high_s    pb        vdd       vdd       sky130_fd_pr__pfet_01v8     w=16    l=4     as=4.64  ad=4.64  ps=32.6 pd=32.6  $ core unit
+xhighs2 high_s    pb        vdd       vdd       sky130_fd_pr__pfet_01v8     w=16    l=4     as=4.64  ad=4.64  ps=32.6 pd=32.6  $ core unit
+xhighs3 high_s    pb        vdd       vdd       sky130_fd_pr__pfet_01v8     w=16    l=4     as=4.64  ad=4.64  ps=32.6 pd=32.6  $ core unit
+xhighs4 high_s    pb        vdd       vdd       sky130_fd_pr__pfet_01v8     w=16    l=4     as=4.64  ad=4.64  ps=32.6 pd=32.6  $ core unit
+xhighs5 high_s    pb        vdd       vdd       sky130_fd_pr__pfet_01v8     w=16    l=4     as=4.64  ad=4.64  ps=32.6 pd=32.6  $ core unit
+xhighs6 high_s    pb        vdd       vdd       sky130_fd_pr__pfet_01v8     w=16    l=4     as=4.64  ad=4.64  ps=32.6 pd=32.6  $ core unit
+xhighs7 high_s    pb        vdd       vdd       sky130_fd_pr__pfet_01v8     w=16    l=4     as=4.64  ad=4.64  ps=32.6 pd=32.6  $ core unit
+xhighs8 high_s    pb        vdd       vdd       sky130_fd_pr__pfet_01v8     w=16    l=4     as=4.64  ad=4.64  ps=32.6 pd=32.6  $ core unit
+xhighsw high      cal_off   high_s    vdd       sky130_fd_pr__pfet_01v8     w=4     l=0.5   as=1.16  ad=1.16  ps=8.58 pd=8.58  $ enable, 4 mV drop at 8 I_f
 
 * low device, eight core fingers at 1.9 nA per square
 xlow1   vss       vss       low       low       sky130_fd_pr__pfet_01v8     w=24    l=4     as=6.96  ad=6.96  ps=48.6 pd=48.6  $ core finger
@@ -200,12 +164,15 @@ xhigh   vss       vss       high      high      sky130_fd_pr__pfet_01v8     w=24
 * Both nfets sit in their own p-well in deep n-well with body tied to source.
 xpickl  gate      pick_low  low       vdd       sky130_fd_pr__pfet_01v8_lvt w=1     l=0.5   as=0.29  ad=0.29  ps=2.58 pd=2.58  $ switch, off-leakage below 1 pA
 xpickh  gate      pick_high high      vdd       sky130_fd_pr__pfet_01v8_lvt w=1     l=0.5   as=0.29  ad=0.29  ps=2.58 pd=2.58  $ switch, off-leakage below 1 pA
-xfollow boot      gate      image     image     sky130_fd_pr__nfet_01v8     w=32    l=2     as=9.28  ad=9.28  ps=64.6 pd=64.6  $ weak inversion at 12 I_f for gm
+xfollow boot      gate      image     image     sky130_fd_pr__nfet_01v8     w=64    l=2     as=18.6  ad=18.6  ps=129  pd=129   $ weak inversion at 24 I_f for gm
 xboot   vdd       gate      boot      boot      sky130_fd_pr__nfet_01v8_lvt w=64    l=1     as=18.6  ad=18.6  ps=129  pd=129   $ holds the follower VDS fixed
 
-* follower sink, 12 I_f
-xsink   image     vcas      sink_1    vss       sky130_fd_pr__nfet_01v8     w=48    l=1     as=13.9  ad=13.9  ps=96.6 pd=96.6  $ cascode, weak inversion
-xsinkc  sink_1    nfollow   vss       vss       sky130_fd_pr__nfet_01v8     w=36    l=4     as=10.4  ad=10.4  ps=72.6 pd=72.6  $ 12 I_f from the nfollow line
+* follower sink, 24 I_f
+* The comparator's input pushes its displacement current into vhi while the
+* ramp runs, so the follower carries 24 I_f to keep the resulting VGS shift
+* near 0.1 mV. The sink is short and narrow so that its line comes up fast.
+xsink   image     vcas      sink_1    vss       sky130_fd_pr__nfet_01v8     w=24    l=1     as=6.96  ad=6.96  ps=48.6 pd=48.6  $ cascode
+xsinkc  sink_1    nfollow   vss       vss       sky130_fd_pr__nfet_01v8     w=24    l=4     as=6.96  ad=6.96  ps=48.6 pd=48.6  $ 24 I_f from the nfollow line
 
 * vhi switches, shared follower while the ramp runs, coarse copy in reset
 xvhin   vhi       connect   image     vss       sky130_fd_pr__nfet_01v8     w=0.42  l=0.5   as=0.122 ad=0.122 ps=1.42 pd=1.42  $ small, 0.5 um long against off leakage
@@ -219,31 +186,57 @@ xhsink  near_high nbias     hsink_1   vss       sky130_fd_pr__nfet_01v8     w=8 
 xhsinkc hsink_1   nbias     vss       vss       sky130_fd_pr__nfet_01v8     w=4     l=4     as=1.16  ad=1.16  ps=8.58 pd=8.58  $ 4 I_f from the nbias line
 
 * ---------------------------------------------------------------------------
-* Coarse follower
+* Ramp floor
 * ---------------------------------------------------------------------------
+* The ramp capacitor's lower plate follows a copy of the low node. The low
+* node needs about 0.9 us to follow a code step (1.9 nA per square), so it is
+* still moving at release, and the ramp moves with it and the crossing sees
+* the settled span. The copy, not the low node, takes the kicks of the floor
+* driver.
 
-* The coarse follower takes the ramp through the boost and its recovery from
-* a copy of the low node, so the gate charge it moves never reaches the low
-* node itself. Its sink and size match the shared follower, and its nfets
-* also sit in deep n-well with body tied to source.
-xlow2sa low2_1    pbias     vdd       vdd       sky130_fd_pr__pfet_01v8     w=2     l=16    as=0.58  ad=0.58  ps=4.58 pd=4.58  $ two pair units in series for I_f/2
-xlow2sb low2      pbias     low2_1    vdd       sky130_fd_pr__pfet_01v8     w=2     l=16    as=0.58  ad=0.58  ps=4.58 pd=4.58  $ two pair units in series for I_f/2
-xlow21  vss       vss       low2      low2      sky130_fd_pr__pfet_01v8     w=24    l=4     as=6.96  ad=6.96  ps=48.6 pd=48.6  $ core finger
-xlow22  vss       vss       low2      low2      sky130_fd_pr__pfet_01v8     w=24    l=4     as=6.96  ad=6.96  ps=48.6 pd=48.6  $ core finger
-xlow23  vss       vss       low2      low2      sky130_fd_pr__pfet_01v8     w=24    l=4     as=6.96  ad=6.96  ps=48.6 pd=48.6  $ core finger
-xlow24  vss       vss       low2      low2      sky130_fd_pr__pfet_01v8     w=24    l=4     as=6.96  ad=6.96  ps=48.6 pd=48.6  $ core finger
-xcfol   cboot     low2      coarse    coarse    sky130_fd_pr__nfet_01v8     w=32    l=2     as=9.28  ad=9.28  ps=64.6 pd=64.6  $ same as the shared follower
-xcboot  vdd       low2      cboot     cboot     sky130_fd_pr__nfet_01v8_lvt w=64    l=1     as=18.6  ad=18.6  ps=129  pd=129   $ same as the shared bootstrap
-xcsink  coarse    nbias     csink_1   vss       sky130_fd_pr__nfet_01v8     w=24    l=0.5   as=6.96  ad=6.96  ps=48.6 pd=48.6  $ cascode half
-xcsinkc csink_1   nbias     vss       vss       sky130_fd_pr__nfet_01v8     w=12    l=4     as=3.48  ad=3.48  ps=24.6 pd=24.6  $ 12 I_f from the nbias line
-xcswn   ramp      coarse_on coarse    vss       sky130_fd_pr__nfet_01v8     w=1     l=0.5   as=0.29  ad=0.29  ps=2.58 pd=2.58  $ transmission gate, nfet half
-xcswp   ramp      coarse_n  coarse    vdd       sky130_fd_pr__pfet_01v8_lvt w=1     l=0.5   as=0.29  ad=0.29  ps=2.58 pd=2.58  $ transmission gate, pfet half
+* copy of the low node, one core unit into eight core fingers
+xcopys  copy_s    pb        vdd       vdd       sky130_fd_pr__pfet_01v8     w=16    l=4     as=4.64  ad=4.64  ps=32.6 pd=32.6  $ core unit, I_f
+xcopysw low_copy  cal_off   copy_s    vdd       sky130_fd_pr__pfet_01v8     w=1     l=0.5   as=0.29  ad=0.29  ps=2.58 pd=2.58  $ enable
+xcopyh1 copy_h    pb        vdd       vdd       sky130_fd_pr__pfet_01v8     w=16    l=4     as=4.64  ad=4.64  ps=32.6 pd=32.6  $ start helper, core unit
+xcopyh2 copy_h    pb        vdd       vdd       sky130_fd_pr__pfet_01v8     w=16    l=4     as=4.64  ad=4.64  ps=32.6 pd=32.6  $ start helper, core unit
+xcopyh3 copy_h    pb        vdd       vdd       sky130_fd_pr__pfet_01v8     w=16    l=4     as=4.64  ad=4.64  ps=32.6 pd=32.6  $ start helper, core unit
+xcopyhs low_copy  init_n    copy_h    vdd       sky130_fd_pr__pfet_01v8     w=1     l=0.5   as=0.29  ad=0.29  ps=2.58 pd=2.58  $ start switch
+
+xcopy1  vss       vss       low_copy  low_copy      sky130_fd_pr__pfet_01v8     w=24    l=4     as=6.96  ad=6.96  ps=48.6 pd=48.6  $ core finger
+xcopy2  vss       vss       low_copy  low_copy      sky130_fd_pr__pfet_01v8     w=24    l=4     as=6.96  ad=6.96  ps=48.6 pd=48.6  $ core finger
+xcopy3  vss       vss       low_copy  low_copy      sky130_fd_pr__pfet_01v8     w=24    l=4     as=6.96  ad=6.96  ps=48.6 pd=48.6  $ core finger
+xcopy4  vss       vss       low_copy  low_copy      sky130_fd_pr__pfet_01v8     w=24    l=4     as=6.96  ad=6.96  ps=48.6 pd=48.6  $ core finger
+xcopy5  vss       vss       low_copy  low_copy      sky130_fd_pr__pfet_01v8     w=24    l=4     as=6.96  ad=6.96  ps=48.6 pd=48.6  $ core finger
+xcopy6  vss       vss       low_copy  low_copy      sky130_fd_pr__pfet_01v8     w=24    l=4     as=6.96  ad=6.96  ps=48.6 pd=48.6  $ core finger
+xcopy7  vss       vss       low_copy  low_copy      sky130_fd_pr__pfet_01v8     w=24    l=4     as=6.96  ad=6.96  ps=48.6 pd=48.6  $ core finger
+xcopy8  vss       vss       low_copy  low_copy      sky130_fd_pr__pfet_01v8     w=24    l=4     as=6.96  ad=6.96  ps=48.6 pd=48.6  $ core finger
+
+* floor driver, a flipped voltage follower
+* The follower carries a fixed 24 I_f, so the floor sits at the level of the
+* low node's image whatever current the capacitor and the dump switch put
+* into it, and the shunt sinks that current. It is the shared follower's
+* size, so that the copy and the low node carry the same gate load in reset.
+* The follower sits in deep n-well with body tied to source.
+xflfol  flfold    low_copy  floor     floor     sky130_fd_pr__nfet_01v8     w=64    l=2     as=18.6  ad=18.6  ps=129  pd=129   $ same as the shared follower
+xflsnk  floor     flfold    vss       vss       sky130_fd_pr__nfet_01v8     w=8     l=1     as=2.32  ad=2.32  ps=16.6 pd=16.6  $ shunt
+xflsrc  flfold    flbias    vdd       vdd       sky130_fd_pr__pfet_01v8     w=16    l=1     as=4.64  ad=4.64  ps=32.6 pd=32.6  $ 24 I_f, eight times the mirror input
+xflcomp flfold    vss                           sky130_fd_pr__cap_mim_m3_1  w=10    l=10                                       $ 0.2 pF, damps the loop
+
+* floor driver bias
+xflref  flbias    nbias     flref_on  vss       sky130_fd_pr__nfet_01v8     w=3     l=4     as=0.87  ad=0.87  ps=6.58 pd=6.58  $ 3 I_f from the nbias line
+xflrfsw flref_on  cal_en    vss       vss       sky130_fd_pr__nfet_01v8     w=1     l=0.5   as=0.29  ad=0.29  ps=2.58 pd=2.58  $ enable
+xfldio  flbias    flbias    vdd       vdd       sky130_fd_pr__pfet_01v8     w=2     l=1     as=0.58  ad=0.58  ps=4.58 pd=4.58  $ mirror input
+xflpark flbias    cal_en    vdd       vdd       sky130_fd_pr__pfet_01v8     w=0.42  l=0.5   as=0.122 ad=0.122 ps=1.42 pd=1.42  $ off after calibration
+
+* short across the ramp capacitor, so a reset moves no charge through it
+xshortn ramp      ramp_short floor    vss       sky130_fd_pr__nfet_01v8     w=1     l=0.5   as=0.29  ad=0.29  ps=2.58 pd=2.58  $ transmission gate, nfet half
+xshortp ramp      short_n   floor     vdd       sky130_fd_pr__pfet_01v8_lvt w=1     l=0.5   as=0.29  ad=0.29  ps=2.58 pd=2.58  $ transmission gate, pfet half
 
 * ---------------------------------------------------------------------------
 * Ramp node
 * ---------------------------------------------------------------------------
 
-xrampc  ramp      vss                           sky130_fd_pr__cap_mim_m3_1  w=69.96 l=69.96                                    $ 9.83 pF, 1.7 % under the core capacitor for the core's own parasitics
+xrampc  ramp      floor                         sky130_fd_pr__cap_mim_m3_1  w=69.96 l=69.96                                    $ 9.83 pF, 1.7 % under the core capacitor for the core's own parasitics
 
 * The core state nodes carry about 0.45 pF of exponential-device gate
 * capacitance besides 10 pF, so an equal pfet_01v8 gate load is placed here.
@@ -251,18 +244,13 @@ xload1  vdd       ramp      vdd       vdd       sky130_fd_pr__pfet_01v8     w=6 
 xload2  vdd       ramp      vdd       vdd       sky130_fd_pr__pfet_01v8     w=6     l=4     as=1.74  ad=1.74  ps=12.6 pd=12.6  $ half of the matched load
 
 * hold switch to the follower
-xholdsn ramp      hold      image     vss       sky130_fd_pr__nfet_01v8     w=0.42  l=0.5   as=0.122 ad=0.122 ps=1.42 pd=1.42  $ small, 0.5 um long against off leakage
-xholdsp ramp      hold_n    image     vdd       sky130_fd_pr__pfet_01v8_lvt w=0.42  l=0.5   as=0.122 ad=0.122 ps=1.42 pd=1.42  $ small, 0.5 um long against off leakage
-
-* boost discharge after the reset edge
-xboost1 ramp      ramp_rst  boost_x   vss       sky130_fd_pr__nfet_01v8     w=0.42  l=0.5   as=0.122 ad=0.122 ps=1.42 pd=1.42  $ switch, small for low charge injection
-xboost2 boost_x   late_n    boost_y   vss       sky130_fd_pr__nfet_01v8     w=0.42  l=0.5   as=0.122 ad=0.122 ps=1.42 pd=1.42  $ switch, 50 kohm at 9 uA
-xboost3 boost_y   nbias     vss       vss       sky130_fd_pr__nfet_01v8     w=25    l=1     as=7.25  ad=7.25  ps=50.6 pd=50.6  $ about 100 I_f from the nbias line
+xholdsn ramp      ramp_settle image   vss       sky130_fd_pr__nfet_01v8     w=1     l=0.5   as=0.29  ad=0.29  ps=2.58 pd=2.58  $ 10 kohm against 10 pF in the settle phase
+xholdsp ramp      hold_n    image     vdd       sky130_fd_pr__pfet_01v8_lvt w=1     l=0.5   as=0.29  ad=0.29  ps=2.58 pd=2.58  $ 10 kohm against 10 pF in the settle phase
 
 * release charge compensation
 * The dummies are driven by run, which rises as the ramp switches let go,
 * and cancel most of the charge they put on the ramp at release.
-xdummyn ramp      run       ramp      vss       sky130_fd_pr__nfet_01v8     w=0.42  l=0.5   as=0.122 ad=0.122 ps=1.42 pd=1.42  $ cancels the boost and hold nfets
+xdummyn ramp      run       ramp      vss       sky130_fd_pr__nfet_01v8     w=1     l=0.5   as=0.29  ad=0.29  ps=2.58 pd=2.58  $ cancels the hold nfet
 xdummyp ramp      run       ramp      vdd       sky130_fd_pr__pfet_01v8_lvt w=0.42  l=0.5   as=0.122 ad=0.122 ps=1.42 pd=1.42  $ cancels the steering pfet
 
 * overshoot clamp

@@ -4,12 +4,13 @@
 * Estimated wire loads sit on the nets between blocks (MIM stand-ins of
 * 30 to 80 fF from routing estimates), until the core is drawn and extracted.
 
-.subckt kologfilter vdd vss iin outp outn iptat en init c5 c4 c3 c2 c1 c0 cal_en ramp_rst cmp
+.subckt kologfilter vdd vss iin outp outn iptat en init c5 c4 c3 c2 c1 c0 cal_en reg_en
++ ramp_rst ramp_short ramp_settle cmp
 
 * ---------------------------------------------------------------------------
 * Bias
 * ---------------------------------------------------------------------------
-xdac   vdd vss en init iptat c5 c4 c3 c2 c1 c0 pb nb iramp icmp  kf_dac
+xdac   vdd vss en init reg_en iptat c5 c4 c3 c2 c1 c0 pb nb iramp icmp  kf_dac
 
 * ---------------------------------------------------------------------------
 * Filter core
@@ -21,7 +22,8 @@ xdiff  vdd vss pb nb a1l a1r outp outn                           kf_diff
 * ---------------------------------------------------------------------------
 * Calibration replica
 * ---------------------------------------------------------------------------
-xrep   vdd vss cal_en ramp_rst iramp ramp vhi                    kf_replica
+xrep   vdd vss pb cal_en init ramp_rst ramp_short ramp_settle iramp ramp vhi
++      kf_replica
 xcomp  vdd vss cal_en ramp vhi icmp cmp                          kf_comp
 
 * ---------------------------------------------------------------------------

@@ -18,8 +18,12 @@ module kf_cal_tb;
   localparam real SettleTauNs   = 434.3;
 
   localparam int FirstRelease = 24;
+  localparam int InitFall     = 12;
   localparam int BitPeriod    = 20;
-  localparam int DoneEdge     = 141;
+  localparam int SettleCycle  = 1;
+  localparam int LastReset    = 3;
+  localparam int DoneEdge     = 144;
+  localparam int HandCycles   = 3;
   localparam int EdgeLimit    = 300;
   localparam int Ramps        = 6;
 
@@ -33,18 +37,24 @@ module kf_cal_tb;
   logic [5:0] code;
   logic       init;
   logic       cal_en;
+  logic       reg_en;
   logic       ramp_rst;
+  logic       ramp_short;
+  logic       ramp_settle;
   logic       done;
 
   kf_cal dut (
-    .clk      (clk),
-    .en       (en),
-    .cmp      (cmp),
-    .code     (code),
-    .init     (init),
-    .cal_en   (cal_en),
-    .ramp_rst (ramp_rst),
-    .done     (done)
+    .clk            (clk),
+    .en             (en),
+    .cmp            (cmp),
+    .code           (code),
+    .init           (init),
+    .cal_en         (cal_en),
+    .reg_en         (reg_en),
+    .ramp_rst       (ramp_rst),
+    .ramp_short     (ramp_short),
+    .ramp_settle    (ramp_settle),
+    .done           (done)
   );
 
   always #(ClockPeriodNs / 2.0) clk = ~clk;
@@ -110,6 +120,7 @@ module kf_cal_tb;
   int   done_edge;
   real  done_at;
   real  cal_en_fall_at;
+  real  reg_en_fall_at;
   real  en_rise_at;
 
   always @(posedge en) begin
@@ -121,6 +132,7 @@ module kf_cal_tb;
     done_edge      = -1;
     done_at        = -1.0;
     cal_en_fall_at = -1.0;
+    reg_en_fall_at = -1.0;
     released       = 1'b0;
   end
 
@@ -160,18 +172,65 @@ module kf_cal_tb;
     if (en) cal_en_fall_at = $realtime;
   end
 
+  always @(negedge reg_en) begin
+    if (en) reg_en_fall_at = $realtime;
+  end
+
+  // Reset phases, checked 1 ns after each clock edge: ramp_short in the
+  // first cycle of every reset, ramp_settle from the second cycle until the
+  // falling edge of the last, neither while the ramp runs.
+  int   reset_cycle;
+  int   phase_errors;
+  int   shorts;
+  int   settles;
+  logic reset_before;
+
+  always @(posedge en) begin
+    reset_cycle  = -1;
+    phase_errors = 0;
+    shorts       = 0;
+    settles      = 0;
+    reset_before = 1'b0;
+  end
+
+  always @(posedge clk) begin
+    #1;
+    if (en) begin
+      if (ramp_rst === 1'b1) begin
+        reset_cycle = reset_before ? reset_cycle + 1 : 0;
+      end else begin
+        reset_cycle = -1;
+      end
+      reset_before = (ramp_rst === 1'b1);
+      if (ramp_short === 1'b1) shorts = shorts + 1;
+      if (ramp_settle === 1'b1 && reset_cycle == SettleCycle) settles = settles + 1;
+      if (ramp_short !== (reset_cycle == 0)) phase_errors = phase_errors + 1;
+      if (ramp_settle !== (reset_cycle >= SettleCycle)) phase_errors = phase_errors + 1;
+    end
+  end
+
+  always @(negedge clk) begin
+    #1;
+    if (en) begin
+      if (ramp_settle !== (reset_cycle >= SettleCycle && reset_cycle < LastReset)) begin
+        phase_errors = phase_errors + 1;
+      end
+    end
+  end
+
   // ---------------------------------------------------------------------------
   // Unknown output monitor
   // ---------------------------------------------------------------------------
 
   // Icarus reports a concatenation as unknown, so the outputs are copied
   // into one vector before the test.
-  int         unknown_samples = 0;
-  logic [9:0] outputs_now;
+  int          unknown_samples = 0;
+  logic [12:0] outputs_now;
 
-  always @(clk or en or code or init or cal_en or ramp_rst or done) begin
+  always @(clk or en or code or init or cal_en or reg_en or ramp_rst or ramp_short
+           or ramp_settle or done) begin
     #0;
-    outputs_now = {done, ramp_rst, cal_en, init, code};
+    outputs_now = {reg_en, ramp_short, ramp_settle, done, ramp_rst, cal_en, init, code};
     if ($isunknown(outputs_now)) begin
       unknown_samples = unknown_samples + 1;
     end
@@ -203,8 +262,9 @@ module kf_cal_tb;
   endfunction
 
   function automatic logic outputs_idle();
-    return code === 6'b0 && init === 1'b0 && cal_en === 1'b0
-        && ramp_rst === 1'b0 && done === 1'b0;
+    return code === 6'b0 && init === 1'b0 && cal_en === 1'b0 && reg_en === 1'b0
+        && ramp_rst === 1'b0 && ramp_short === 1'b0 && ramp_settle === 1'b0
+        && done === 1'b0;
   endfunction
 
   // ---------------------------------------------------------------------------
@@ -226,10 +286,12 @@ module kf_cal_tb;
     #(EnPhaseNs);
     en = 1'b1;
     #1;
-    if (!(init === 1'b1 && cal_en === 1'b1 && ramp_rst === 1'b0 && done === 1'b0
+    if (!(init === 1'b1 && cal_en === 1'b1 && reg_en === 1'b1 && ramp_rst === 1'b0
+          && ramp_short === 1'b0 && ramp_settle === 1'b0 && done === 1'b0
           && code === 6'b100000)) begin
-      miss($sformatf("start outputs init %b cal_en %b ramp_rst %b done %b code %b",
-                     init, cal_en, ramp_rst, done, code));
+      miss($sformatf("start outputs init %b cal_en %b reg_en %b ramp_rst %b phases %b%b",
+                     init, cal_en, reg_en, ramp_rst, ramp_short, ramp_settle));
+      miss($sformatf("start outputs done %b code %b", done, code));
     end
   endtask
 
@@ -249,9 +311,18 @@ module kf_cal_tb;
     end
     if (code !== 6'(expected)) miss($sformatf("code %0d, expected %0d", code, expected));
     if (done_edge != DoneEdge) miss($sformatf("done at edge %0d, expected %0d", done_edge, DoneEdge));
-    if (cal_en_fall_at != done_at) miss("cal_en did not fall with done");
-    if (cal_en !== 1'b0 || ramp_rst !== 1'b0 || init !== 1'b0) miss("calibration outputs not idle at done");
-    if (init_fall_edge != FirstRelease) miss($sformatf("init fell at edge %0d", init_fall_edge));
+    if (cal_en_fall_at != done_at - HandCycles * ClockPeriodNs) begin
+      miss($sformatf("cal_en fell %0.1f ns before done", done_at - cal_en_fall_at));
+    end
+    if (reg_en_fall_at != done_at) miss("reg_en did not fall with done");
+    if (cal_en !== 1'b0 || ramp_rst !== 1'b0 || init !== 1'b0 || ramp_short !== 1'b0
+        || ramp_settle !== 1'b0) begin
+      miss("calibration outputs not idle at done");
+    end
+    if (phase_errors != 0) miss($sformatf("%0d reset phase errors", phase_errors));
+    if (shorts != Ramps + 1) miss($sformatf("%0d short phases, expected %0d", shorts, Ramps + 1));
+    if (settles != Ramps) miss($sformatf("%0d settle phases, expected %0d", settles, Ramps));
+    if (init_fall_edge != InitFall) miss($sformatf("init fell at edge %0d", init_fall_edge));
     if (releases != Ramps) miss($sformatf("%0d ramps, expected %0d", releases, Ramps));
     for (int k = 0; k < releases && k < Ramps; k++) begin
       if (release_edge[k] != FirstRelease + BitPeriod * k) begin
@@ -264,7 +335,7 @@ module kf_cal_tb;
         miss($sformatf("ramp %0d trial code %b", k, release_code[k][5:0]));
       end
     end
-    if (done_at - en_rise_at < 140000.0 || done_at - en_rise_at > 141000.0) begin
+    if (done_at - en_rise_at < 143000.0 || done_at - en_rise_at > 144000.0) begin
       miss($sformatf("done %0.1f us after en", (done_at - en_rise_at) / 1000.0));
     end
   endtask
