@@ -227,7 +227,7 @@ xpb_off          pb               en           vdd              vdd  sky130_fd_p
 * The lvt nfet pair keeps its tail in saturation with pb at 0.6 V (ss_cold).
 * Its tail follows the sum current, so the amplifier's bandwidth keeps its
 * ratio to the diode's over the whole code range.
-xamp_tail        amp_tail         amp_bias     vss              vss  sky130_fd_pr__nfet_01v8      w=70    l=2    as=20.3   ad=20.3   ps=141    pd=141    $ about 140 sum currents
+xamp_tail        amp_tail         amp_bias     vss              vss  sky130_fd_pr__nfet_01v8      w=35    l=1    as=10.2   ad=10.2   ps=71     pd=71     $ about 140 sum currents, short for a light sum node
 xamp_bias_n      amp_bias         reg_en       sum              vss  sky130_fd_pr__nfet_01v8      w=1     l=0.5  as=0.29   ad=0.29   ps=2.58   pd=2.58   $ transmission gate, switches the tail at its gate
 xamp_bias_p      amp_bias         reg_off      sum              vdd  sky130_fd_pr__pfet_01v8      w=1     l=0.5  as=0.29   ad=0.29   ps=2.58   pd=2.58   $ transmission gate, switches the tail at its gate
 xamp_bias_off    amp_bias         reg_off      vss              vss  sky130_fd_pr__nfet_01v8      w=0.42  l=0.5  as=0.122  ad=0.122  ps=1.42   pd=1.42   $ tail off after calibration

@@ -89,24 +89,24 @@ xrefsw  ref       cal_en    iramp     vss       sky130_fd_pr__nfet_01v8     w=1 
 xrefoff ref       cal_en    vdd       vdd       sky130_fd_pr__pfet_01v8     w=1     l=1     as=0.29  ad=0.29  ps=2.58 pd=2.58  $ parks the line, long against leakage
 
 * diode, three self-cascoded units of I_f/3
-xref1a  ref_1     ref       vdd       vdd       sky130_fd_pr__pfet_01v8     w=1     l=12    as=0.29  ad=0.29  ps=2.58 pd=2.58  $ 12 um^2, strong inversion for matching
-xref1b  ref       ref       ref_1     vdd       sky130_fd_pr__pfet_01v8     w=4     l=2     as=1.16  ad=1.16  ps=8.58 pd=8.58  $ cascode half, 24x the aspect
-xref2a  ref_2     ref       vdd       vdd       sky130_fd_pr__pfet_01v8     w=1     l=12    as=0.29  ad=0.29  ps=2.58 pd=2.58  $ 12 um^2, strong inversion for matching
-xref2b  ref       ref       ref_2     vdd       sky130_fd_pr__pfet_01v8     w=4     l=2     as=1.16  ad=1.16  ps=8.58 pd=8.58  $ cascode half, 24x the aspect
-xref3a  ref_3     ref       vdd       vdd       sky130_fd_pr__pfet_01v8     w=1     l=12    as=0.29  ad=0.29  ps=2.58 pd=2.58  $ 12 um^2, strong inversion for matching
-xref3b  ref       ref       ref_3     vdd       sky130_fd_pr__pfet_01v8     w=4     l=2     as=1.16  ad=1.16  ps=8.58 pd=8.58  $ cascode half, 24x the aspect
+xref1a  ref_1     ref       vdd       vdd       sky130_fd_pr__pfet_01v8     w=0.5   l=6     as=0.145 ad=0.145 ps=1.58 pd=1.58  $ 3 um^2, a light line that follows a code step
+xref1b  ref       ref       ref_1     vdd       sky130_fd_pr__pfet_01v8     w=2     l=1     as=0.58  ad=0.58  ps=4.58 pd=4.58  $ cascode half, 24x the aspect
+xref2a  ref_2     ref       vdd       vdd       sky130_fd_pr__pfet_01v8     w=0.5   l=6     as=0.145 ad=0.145 ps=1.58 pd=1.58  $ 3 um^2, a light line that follows a code step
+xref2b  ref       ref       ref_2     vdd       sky130_fd_pr__pfet_01v8     w=2     l=1     as=0.58  ad=0.58  ps=4.58 pd=4.58  $ cascode half, 24x the aspect
+xref3a  ref_3     ref       vdd       vdd       sky130_fd_pr__pfet_01v8     w=0.5   l=6     as=0.145 ad=0.145 ps=1.58 pd=1.58  $ 3 um^2, a light line that follows a code step
+xref3b  ref       ref       ref_3     vdd       sky130_fd_pr__pfet_01v8     w=2     l=1     as=0.58  ad=0.58  ps=4.58 pd=4.58  $ cascode half, 24x the aspect
 
 * ramp source, five units for k = 5/3
-xrmp1a  rmp_1     ref       vdd       vdd       sky130_fd_pr__pfet_01v8     w=1     l=12    as=0.29  ad=0.29  ps=2.58 pd=2.58  $ unit of the ramp mirror
-xrmp1b  source    ref       rmp_1     vdd       sky130_fd_pr__pfet_01v8     w=4     l=2     as=1.16  ad=1.16  ps=8.58 pd=8.58  $ cascode half
-xrmp2a  rmp_2     ref       vdd       vdd       sky130_fd_pr__pfet_01v8     w=1     l=12    as=0.29  ad=0.29  ps=2.58 pd=2.58  $ unit of the ramp mirror
-xrmp2b  source    ref       rmp_2     vdd       sky130_fd_pr__pfet_01v8     w=4     l=2     as=1.16  ad=1.16  ps=8.58 pd=8.58  $ cascode half
-xrmp3a  rmp_3     ref       vdd       vdd       sky130_fd_pr__pfet_01v8     w=1     l=12    as=0.29  ad=0.29  ps=2.58 pd=2.58  $ unit of the ramp mirror
-xrmp3b  source    ref       rmp_3     vdd       sky130_fd_pr__pfet_01v8     w=4     l=2     as=1.16  ad=1.16  ps=8.58 pd=8.58  $ cascode half
-xrmp4a  rmp_4     ref       vdd       vdd       sky130_fd_pr__pfet_01v8     w=1     l=12    as=0.29  ad=0.29  ps=2.58 pd=2.58  $ unit of the ramp mirror
-xrmp4b  source    ref       rmp_4     vdd       sky130_fd_pr__pfet_01v8     w=4     l=2     as=1.16  ad=1.16  ps=8.58 pd=8.58  $ cascode half
-xrmp5a  rmp_5     ref       vdd       vdd       sky130_fd_pr__pfet_01v8     w=1     l=12    as=0.29  ad=0.29  ps=2.58 pd=2.58  $ unit of the ramp mirror
-xrmp5b  source    ref       rmp_5     vdd       sky130_fd_pr__pfet_01v8     w=4     l=2     as=1.16  ad=1.16  ps=8.58 pd=8.58  $ cascode half
+xrmp1a  rmp_1     ref       vdd       vdd       sky130_fd_pr__pfet_01v8     w=0.5   l=6     as=0.145 ad=0.145 ps=1.58 pd=1.58  $ unit of the ramp mirror
+xrmp1b  source    ref       rmp_1     vdd       sky130_fd_pr__pfet_01v8     w=2     l=1     as=0.58  ad=0.58  ps=4.58 pd=4.58  $ cascode half
+xrmp2a  rmp_2     ref       vdd       vdd       sky130_fd_pr__pfet_01v8     w=0.5   l=6     as=0.145 ad=0.145 ps=1.58 pd=1.58  $ unit of the ramp mirror
+xrmp2b  source    ref       rmp_2     vdd       sky130_fd_pr__pfet_01v8     w=2     l=1     as=0.58  ad=0.58  ps=4.58 pd=4.58  $ cascode half
+xrmp3a  rmp_3     ref       vdd       vdd       sky130_fd_pr__pfet_01v8     w=0.5   l=6     as=0.145 ad=0.145 ps=1.58 pd=1.58  $ unit of the ramp mirror
+xrmp3b  source    ref       rmp_3     vdd       sky130_fd_pr__pfet_01v8     w=2     l=1     as=0.58  ad=0.58  ps=4.58 pd=4.58  $ cascode half
+xrmp4a  rmp_4     ref       vdd       vdd       sky130_fd_pr__pfet_01v8     w=0.5   l=6     as=0.145 ad=0.145 ps=1.58 pd=1.58  $ unit of the ramp mirror
+xrmp4b  source    ref       rmp_4     vdd       sky130_fd_pr__pfet_01v8     w=2     l=1     as=0.58  ad=0.58  ps=4.58 pd=4.58  $ cascode half
+xrmp5a  rmp_5     ref       vdd       vdd       sky130_fd_pr__pfet_01v8     w=0.5   l=6     as=0.145 ad=0.145 ps=1.58 pd=1.58  $ unit of the ramp mirror
+xrmp5b  source    ref       rmp_5     vdd       sky130_fd_pr__pfet_01v8     w=2     l=1     as=0.58  ad=0.58  ps=4.58 pd=4.58  $ cascode half
 
 * ramp steering
 * In reset the ramp current goes to the floor, as it does through the
