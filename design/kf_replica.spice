@@ -88,15 +88,26 @@ xvcoff  vcas      cal_off   vss       vss       sky130_fd_pr__nfet_01v8     w=0.
 xrefsw  ref       cal_en    iramp     vss       sky130_fd_pr__nfet_01v8     w=1     l=0.5   as=0.29  ad=0.29  ps=2.58 pd=2.58  $ passes I_f with 0.1 V drop
 xrefoff ref       cal_en    vdd       vdd       sky130_fd_pr__pfet_01v8     w=1     l=1     as=0.29  ad=0.29  ps=2.58 pd=2.58  $ parks the line, long against leakage
 
-* diode, three self-cascoded units of I_f/3
+* diode, eight self-cascoded units of I_f/8
 xref1a  ref_1     ref       vdd       vdd       sky130_fd_pr__pfet_01v8     w=0.5   l=6     as=0.145 ad=0.145 ps=1.58 pd=1.58  $ 3 um^2, a light line that follows a code step
 xref1b  ref       ref       ref_1     vdd       sky130_fd_pr__pfet_01v8     w=2     l=1     as=0.58  ad=0.58  ps=4.58 pd=4.58  $ cascode half, 24x the aspect
 xref2a  ref_2     ref       vdd       vdd       sky130_fd_pr__pfet_01v8     w=0.5   l=6     as=0.145 ad=0.145 ps=1.58 pd=1.58  $ 3 um^2, a light line that follows a code step
 xref2b  ref       ref       ref_2     vdd       sky130_fd_pr__pfet_01v8     w=2     l=1     as=0.58  ad=0.58  ps=4.58 pd=4.58  $ cascode half, 24x the aspect
 xref3a  ref_3     ref       vdd       vdd       sky130_fd_pr__pfet_01v8     w=0.5   l=6     as=0.145 ad=0.145 ps=1.58 pd=1.58  $ 3 um^2, a light line that follows a code step
 xref3b  ref       ref       ref_3     vdd       sky130_fd_pr__pfet_01v8     w=2     l=1     as=0.58  ad=0.58  ps=4.58 pd=4.58  $ cascode half, 24x the aspect
+xref4a  ref_4     ref       vdd       vdd       sky130_fd_pr__pfet_01v8     w=0.5   l=6     as=0.145 ad=0.145 ps=1.58 pd=1.58  $ 3 um^2, a light line that follows a code step
+xref4b  ref       ref       ref_4     vdd       sky130_fd_pr__pfet_01v8     w=2     l=1     as=0.58  ad=0.58  ps=4.58 pd=4.58  $ cascode half, 24x the aspect
+xref5a  ref_5     ref       vdd       vdd       sky130_fd_pr__pfet_01v8     w=0.5   l=6     as=0.145 ad=0.145 ps=1.58 pd=1.58  $ 3 um^2, a light line that follows a code step
+xref5b  ref       ref       ref_5     vdd       sky130_fd_pr__pfet_01v8     w=2     l=1     as=0.58  ad=0.58  ps=4.58 pd=4.58  $ cascode half, 24x the aspect
+xref6a  ref_6     ref       vdd       vdd       sky130_fd_pr__pfet_01v8     w=0.5   l=6     as=0.145 ad=0.145 ps=1.58 pd=1.58  $ 3 um^2, a light line that follows a code step
+xref6b  ref       ref       ref_6     vdd       sky130_fd_pr__pfet_01v8     w=2     l=1     as=0.58  ad=0.58  ps=4.58 pd=4.58  $ cascode half, 24x the aspect
+xref7a  ref_7     ref       vdd       vdd       sky130_fd_pr__pfet_01v8     w=0.5   l=6     as=0.145 ad=0.145 ps=1.58 pd=1.58  $ 3 um^2, a light line that follows a code step
+xref7b  ref       ref       ref_7     vdd       sky130_fd_pr__pfet_01v8     w=2     l=1     as=0.58  ad=0.58  ps=4.58 pd=4.58  $ cascode half, 24x the aspect
+xref8a  ref_8     ref       vdd       vdd       sky130_fd_pr__pfet_01v8     w=0.5   l=6     as=0.145 ad=0.145 ps=1.58 pd=1.58  $ 3 um^2, a light line that follows a code step
+xref8b  ref       ref       ref_8     vdd       sky130_fd_pr__pfet_01v8     w=2     l=1     as=0.58  ad=0.58  ps=4.58 pd=4.58  $ cascode half, 24x the aspect
 
-* ramp source, five units for k = 5/3
+* ramp source, 13 units for k = 13/8, set with the extracted core so that
+* its level copies' poles are designed in
 xrmp1a  rmp_1     ref       vdd       vdd       sky130_fd_pr__pfet_01v8     w=0.5   l=6     as=0.145 ad=0.145 ps=1.58 pd=1.58  $ unit of the ramp mirror
 xrmp1b  source    ref       rmp_1     vdd       sky130_fd_pr__pfet_01v8     w=2     l=1     as=0.58  ad=0.58  ps=4.58 pd=4.58  $ cascode half
 xrmp2a  rmp_2     ref       vdd       vdd       sky130_fd_pr__pfet_01v8     w=0.5   l=6     as=0.145 ad=0.145 ps=1.58 pd=1.58  $ unit of the ramp mirror
@@ -107,6 +118,22 @@ xrmp4a  rmp_4     ref       vdd       vdd       sky130_fd_pr__pfet_01v8     w=0.
 xrmp4b  source    ref       rmp_4     vdd       sky130_fd_pr__pfet_01v8     w=2     l=1     as=0.58  ad=0.58  ps=4.58 pd=4.58  $ cascode half
 xrmp5a  rmp_5     ref       vdd       vdd       sky130_fd_pr__pfet_01v8     w=0.5   l=6     as=0.145 ad=0.145 ps=1.58 pd=1.58  $ unit of the ramp mirror
 xrmp5b  source    ref       rmp_5     vdd       sky130_fd_pr__pfet_01v8     w=2     l=1     as=0.58  ad=0.58  ps=4.58 pd=4.58  $ cascode half
+xrmp6a  rmp_6     ref       vdd       vdd       sky130_fd_pr__pfet_01v8     w=0.5   l=6     as=0.145 ad=0.145 ps=1.58 pd=1.58  $ unit of the ramp mirror
+xrmp6b  source    ref       rmp_6     vdd       sky130_fd_pr__pfet_01v8     w=2     l=1     as=0.58  ad=0.58  ps=4.58 pd=4.58  $ cascode half
+xrmp7a  rmp_7     ref       vdd       vdd       sky130_fd_pr__pfet_01v8     w=0.5   l=6     as=0.145 ad=0.145 ps=1.58 pd=1.58  $ unit of the ramp mirror
+xrmp7b  source    ref       rmp_7     vdd       sky130_fd_pr__pfet_01v8     w=2     l=1     as=0.58  ad=0.58  ps=4.58 pd=4.58  $ cascode half
+xrmp8a  rmp_8     ref       vdd       vdd       sky130_fd_pr__pfet_01v8     w=0.5   l=6     as=0.145 ad=0.145 ps=1.58 pd=1.58  $ unit of the ramp mirror
+xrmp8b  source    ref       rmp_8     vdd       sky130_fd_pr__pfet_01v8     w=2     l=1     as=0.58  ad=0.58  ps=4.58 pd=4.58  $ cascode half
+xrmp9a  rmp_9     ref       vdd       vdd       sky130_fd_pr__pfet_01v8     w=0.5   l=6     as=0.145 ad=0.145 ps=1.58 pd=1.58  $ unit of the ramp mirror
+xrmp9b  source    ref       rmp_9     vdd       sky130_fd_pr__pfet_01v8     w=2     l=1     as=0.58  ad=0.58  ps=4.58 pd=4.58  $ cascode half
+xrmp10a rmp_10    ref       vdd       vdd       sky130_fd_pr__pfet_01v8     w=0.5   l=6     as=0.145 ad=0.145 ps=1.58 pd=1.58  $ unit of the ramp mirror
+xrmp10b source    ref       rmp_10    vdd       sky130_fd_pr__pfet_01v8     w=2     l=1     as=0.58  ad=0.58  ps=4.58 pd=4.58  $ cascode half
+xrmp11a rmp_11    ref       vdd       vdd       sky130_fd_pr__pfet_01v8     w=0.5   l=6     as=0.145 ad=0.145 ps=1.58 pd=1.58  $ unit of the ramp mirror
+xrmp11b source    ref       rmp_11    vdd       sky130_fd_pr__pfet_01v8     w=2     l=1     as=0.58  ad=0.58  ps=4.58 pd=4.58  $ cascode half
+xrmp12a rmp_12    ref       vdd       vdd       sky130_fd_pr__pfet_01v8     w=0.5   l=6     as=0.145 ad=0.145 ps=1.58 pd=1.58  $ unit of the ramp mirror
+xrmp12b source    ref       rmp_12    vdd       sky130_fd_pr__pfet_01v8     w=2     l=1     as=0.58  ad=0.58  ps=4.58 pd=4.58  $ cascode half
+xrmp13a rmp_13    ref       vdd       vdd       sky130_fd_pr__pfet_01v8     w=0.5   l=6     as=0.145 ad=0.145 ps=1.58 pd=1.58  $ unit of the ramp mirror
+xrmp13b source    ref       rmp_13    vdd       sky130_fd_pr__pfet_01v8     w=2     l=1     as=0.58  ad=0.58  ps=4.58 pd=4.58  $ cascode half
 
 * ramp steering
 * In reset the ramp current goes to the floor, as it does through the
@@ -236,7 +263,8 @@ xshortp ramp      short_n   floor     vdd       sky130_fd_pr__pfet_01v8_lvt w=1 
 * Ramp node
 * ---------------------------------------------------------------------------
 
-xrampc  ramp      floor                         sky130_fd_pr__cap_mim_m3_1  w=69.96 l=69.96                                    $ 9.83 pF, 1.7 % under the core capacitor for the core's own parasitics
+xrampc  ramp      floor                         sky130_fd_pr__cap_mim_m3_1  w=70.56 l=70.56                                    $ 10 pF, the core capacitor
+xrampw  ramp      floor                         sky130_fd_pr__cap_mim_m3_1  w=10.5  l=10.5                                     $ 0.22 pF, the mean wiring and well load that extraction finds on a core state node
 
 * The core state nodes carry about 0.45 pF of exponential-device gate
 * capacitance besides 10 pF, so an equal pfet_01v8 gate load is placed here.
