@@ -224,3 +224,117 @@ simulation. The table gives each finding.
      - kf_dac measured 1.2 to 1.4 us to 0.1 % on iramp after a code step.
      - ``make logic-test`` with a lagging DAC model; the kf_dac line
        measurements in the design notes.
+
+3. Review of the revised plan and of the first cut
+==================================================
+
+The plan was revised after the first cut, and a reviewer who had no part in
+it found V1 to V8 in the revised plan. A fresh clone of the first cut was
+also run and its netlists and calibration waveforms read, which gave the
+repairs Q1 to Q7. The table gives what was done for each and the run that
+covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 10 30 30 25
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix or reason for none
+     - Covered by
+   * - V1
+     - serious
+     - 66 um^2 exponential devices put a pole at 34 w0 on each level copy,
+       which raises the -3 dB frequency by 2 to 4 %.
+     - The whole filter now runs on the extracted core, so the poles and
+       the wiring are in every figure. b1 and k are not set from the
+       extracted capacitance yet.
+     - cutoff at the three corners on the extracted core (signoff run).
+   * - V2
+     - serious
+     - A 16 LSB code step leaves the ramp current 1.9 LSB off after 4 reset
+       cycles.
+     - kf_dac regulates pb through an amplifier during calibration, and the
+       replica's ramp mirror units are small.
+     - benches/code_step.sp, every corner (no row).
+   * - V3
+     - serious
+     - The search keeps the largest code not yet crossed, so the cutoff sits
+       0.56 % low on average, and mismatch grows as 1/T.
+     - K_FIX
+     - cutoff_mismatch; ``make mismatch`` (48 samples at tt and ss_cold).
+   * - V4
+     - minor
+     - FS follows the calibrated bias, so a fixed 7.4 nA bound is 39.7 dB
+       below FS at 0 C.
+     - The ripple bench compares with each sample's own FS.
+     - supply_rejection at every corner and sample.
+   * - V5
+     - minor
+     - The 64:1 span sits across the non-flat region of n, -2.4 % of w0.
+     - Not corrected at its cause yet.
+     - cutoff at the three corners and ``make crossings``.
+   * - V6
+     - minor
+     - The ramp node's match leaves out the comparator input, the reset
+       switch and the source's drain.
+     - RAMP_FIX
+     - cutoff at the three corners.
+   * - V7
+     - minor
+     - thd_8x: a class-A differencer clips once y/2 passes I_O.
+     - Out of reach within 4 uA by analysis, printed as missed.
+     - thd_8x in every signoff run (stretch).
+   * - V8
+     - minor
+     - The first-cut column of the budget summed to 49.7 units.
+     - Corrected in the plan.
+     - None needed.
+   * - Q1
+     - serious
+     - powerup took the supply current with 2 I_Q of DC input, and the
+       quiescent current was 4.60 uA.
+     - powerup removes its input at 180 us and reads the quiescent current
+       with the clock stopped, and prints the current with input beside
+       it. The splitter, differencer and second-state copies were trimmed
+       (design notes, section 2.4).
+     - powerup, row supply_current (still over 4 uA, signoff/pending).
+   * - Q2
+     - serious
+     - The cutoff spread 3.5 % sigma over 16 samples, following the gain
+       more than the code.
+     - The contributors were measured on the core (design notes, section
+       2.5). The pb sources of the level copies dominate, and no fix within
+       the copy scheme was found.
+     - cutoff_mismatch (signoff/pending); ``make core``.
+   * - Q3
+     - serious
+     - The systematic cutoff followed temperature (24.10, 24.67, 25.93 kHz)
+       and was centred by a smaller ramp capacitor.
+     - Q3_FIX
+     - cutoff at the three corners.
+   * - Q4
+     - serious
+     - The first release of a search started 19.0 mV below the low node at
+       ss_cold, because the reset phases came from one-shots.
+     - kf_cal drives the reset phases from the clock.
+     - ramp_residue_uv_N of the response bench at every corner.
+   * - Q5
+     - serious
+     - The passband gain spread from -0.98 to +1.29 dB over 16 samples.
+     - Same cause as Q2. A row of the project's own, gain_mismatch, holds
+       it over the response bench's samples.
+     - gain_mismatch (signoff/pending).
+   * - Q6
+     - serious
+     - THD at ff_hot was -40.00 dBc, and supply rejection missed in 2 of 24
+       samples.
+     - The splitter's level s is held by a flipped follower (design notes,
+       section 2.2). Supply rejection has no fix yet.
+     - thd at every corner; supply_rejection (signoff/pending).
+   * - Q7
+     - minor
+     - The planted b1 fault applied only with fuzz.
+     - Regenerated against the current kf_integ.
+     - The fault entry of signoff/kologfilter.toml in every signoff run.

@@ -18,7 +18,7 @@ set sizes {
     {xmac   nfet_01v8_lvt   16   1    1   ul    cn    mu    vss}
     {xmdc   nfet_01v8_lvt   16   1    1   d     cn    md    vss}
     {xmrc   nfet_01v8_lvt   16   1    1   ur    cn    mr    vss}
-    {xf1    nfet_01v8_lvt   10   1    1   x     gs    s     vss}
+    {xf1    nfet_01v8_lvt   5    1    1   x     gs    s     vss}
     {xrf    nfet_01v8_lvt   10   1    1   gs    gs    sr    vss}
     {xcn2   nfet_01v8_lvt   0.5  20   1   cn    cn    vss   vss}
     {xst    nfet_01v8       0.42 4    1   iin   iin   ma    vss}
@@ -31,7 +31,7 @@ set sizes {
     {xmbc   pfet_01v8_lvt   16   1    1   d     cp    mv    s}
     {xcp2   pfet_01v8_lvt   0.5  20   1   cp    cp    s     s}
     {xq1    pfet_01v8       16   4    1   gs    pb    vdd   vdd}
-    {xfb    pfet_01v8       16   4    1   x     pb    vdd   vdd}
+    {xfb    pfet_01v8       8    4    1   x     pb    vdd   vdd}
     {xf2    pfet_01v8_lvt   30   0.5  1   s     x     vdd   vdd}
     {xcn1   pfet_01v8       8    4    1   cn    pb    vdd   vdd}
 }
