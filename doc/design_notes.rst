@@ -251,57 +251,48 @@ cutoff_mismatch row stays open in signoff/pending.
 3. Calibration
 ==============
 
-kf_replica charges a ramp capacitor with 5/3 I_f from its own line and
-compares it with the gate-source difference of a threshold pair at 64:1
-density (8 core fingers at I_f and one at 8 I_f). Its ramp and vhi pins are
-images of the pair's low and high nodes through one nfet follower that is
-time-shared between them, so the follower's VGS cancels. The ramp capacitor
-is 1.7 % smaller than a core capacitor, and the DAC unit is iptat/96. Both
-were set from response runs at the three corners so that the calibrated
-cutoff is centred over them.
+kf_replica charges a ramp capacitor with k I_f and compares it with the
+gate-source difference of a threshold pair at 64:1 density (8 core fingers
+at I_f and one at 8 I_f). Its ramp and vhi pins are images of the pair's low
+and high nodes through one nfet follower that is time-shared between them,
+so the follower's VGS cancels. The threshold pair, its copy and the
+replica's nfet lines take core units from pb.
+
+The ramp capacitor is the core's 10 pF plus 0.22 pF, the mean wiring and
+well capacitance that extraction finds on a core state node, and the matched
+gate load of the exponential devices. Its lower plate follows a copy of the
+low node through a flipped follower, so a low node still settling after a
+code step moves the ramp with it. The ramp current comes from the DAC's iramp
+through a mirror of eight reference and thirteen ramp units, so k = 13/8.
+k was set with the extracted core, whose level copies' poles lower the
+cutoff: with k = 5/3 the calibrated cutoff sat at 23.83, 23.43 and
+25.07 kHz at tt, ss_cold and ff_hot, and with k = 13/8 at 24.33, 24.02 and
+25.72 kHz (response runs, extracted core). The spread over temperature, about
+7 %, is outside the 1.5 % systematic budget, and its causes (n of the 64:1
+span against the core's, and the poles' spread) are not corrected yet.
+
+kf_cal drives the reset phases from the clock: ramp_short shorts the ramp
+capacitor in the first reset cycle, so a reset moves no charge through it,
+and ramp_settle holds the ramp on the follower from the second cycle until
+the falling edge before release. kf_dac drives pb through an amplifier from
+the diode's drain while reg_en is high, so pb follows a code step within
+the reset. benches/code_step.sp steps the code by 16 LSB both ways at the
+reset edge and reads the ramp current at release: the error was 0.002 LSB
+or less at tt and ff_hot and 0.013 LSB at ss_cold (extracted core, k = 13/8).
+The code register takes the comparator's decision on the falling edge after
+the sample, init lasts 12 cycles, and done comes 144 us after en.
 
 The ``comp-delay`` make target runs benches/comp_delay.sp through
-``signoff sim`` at each corner (schematic, bench sinks of 90 nA, a 22 us ramp
-window). Its runs on this tree gave the figures below.
+``signoff sim`` at each corner. The first cut's runs (schematic, bench sinks
+of 90 nA, a 22 us ramp window) gave a comparator delay of 271 to 275 ns,
+about 2 uA during calibration and 16 to 26 nA idle. 12 mismatch samples of
+the comparator alone (tt, scratch decks) gave 2.7 mV of offset sigma against
+the 1 mV that the specification sizes it for, and the comparator is not
+resized yet (comparator_offset in signoff/pending).
 
-.. list-table::
-   :header-rows: 1
-
-   * - Corner
-     - Release to cmp (us)
-     - t_d (ns)
-     - Reset residue (uV)
-     - Comparator current (uA)
-     - Idle current (nA)
-   * - tt
-     - 16.53
-     - 275
-     - 468
-     - 1.98
-     - 19.0
-   * - ss_cold
-     - 17.40
-     - 273
-     - 422
-     - 1.94
-     - 15.9
-   * - ff_hot
-     - 16.08
-     - 271
-     - 666
-     - 2.02
-     - 26.2
-
-The reset residue misses its 0.15 mV aim, and 12 mismatch samples of the
-comparator alone (tt, scratch decks) gave 2.7 mV of offset sigma against the
-1 mV aimed at. Both feed the cutoff_mismatch row, which is listed in signoff/pending. The tail
-current of the comparator stays within 880 to 893 nA for a common mode of
-0.2 to 0.8 V at ss_cold and ff_hot, but at ff_hot the input pair leaves
-saturation below about 0.30 V, just above the low-node image of 0.26 V.
-
-kf_cal searches with 24 start cycles. For the first 20 the replica is powered
-with its ramp free, while the bias lines settle, and ramp_rst then rises for
-a 4-cycle reset before the first ramp. done comes 141 us after en.
+kf_cal searches with 24 start cycles. init is high for the first 12, while
+the bias lines are boosted and the integrator halves are shorted, and the
+replica gets one whole reset before the first ramp.
 
 4. Layout
 =========

@@ -262,7 +262,8 @@ covers it.
      - serious
      - The search keeps the largest code not yet crossed, so the cutoff sits
        0.56 % low on average, and mismatch grows as 1/T.
-     - K_FIX
+     - k = 13/8 is set on the extracted core at the three corners. The
+       search's mean bias is not removed by a named term yet.
      - cutoff_mismatch; ``make mismatch`` (48 samples at tt and ss_cold).
    * - V4
      - minor
@@ -279,7 +280,10 @@ covers it.
      - minor
      - The ramp node's match leaves out the comparator input, the reset
        switch and the source's drain.
-     - RAMP_FIX
+     - The ramp node carries the core's matched gate load and 0.22 pF for
+       the extracted wiring and well capacitance of a state node. The
+       comparator input, the reset switch and the source's drain are not
+       matched yet.
      - cutoff at the three corners.
    * - V7
      - minor
@@ -312,7 +316,11 @@ covers it.
      - serious
      - The systematic cutoff followed temperature (24.10, 24.67, 25.93 kHz)
        and was centred by a smaller ramp capacitor.
-     - Q3_FIX
+     - The ramp capacitor's 1.7 % offset is gone, the ramp node carries the
+       extracted state-node load, and k = 13/8 takes in the level copies'
+       poles. The corners sit at 24.33, 24.02 and 25.72 kHz (response,
+       extracted core), a spread of 7 %. The temperature terms (n of the
+       64:1 span, the spread of the poles) are not corrected yet.
      - cutoff at the three corners.
    * - Q4
      - serious
@@ -338,3 +346,52 @@ covers it.
      - The planted b1 fault applied only with fuzz.
      - Regenerated against the current kf_integ.
      - The fault entry of signoff/kologfilter.toml in every signoff run.
+
+4. Review of the second round of changes
+========================================
+
+The changes of this round (the splitter's flipped follower and start-up
+path, the integrators' init short and half-current copies, the trimmed
+differencer, the extracted core in the whole filter, and the clocked reset
+phases with the regulated pb line) were given with the specification and
+the plan to one reviewer who had no part in them and ran no simulation.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 10 30 30 25
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix or reason for none
+     - Covered by
+   * - W1
+     - serious
+     - 4.06 uA at tt is 43.8 units against the 40-unit budget, and matching
+       the ramp node to the extracted core raises every bias by 0.8 to
+       2.4 %.
+     - None yet. Halving a1l and a1r moved the -3 dB frequency by -4.7 %
+       (design notes, section 2.4), and kf_dac is above its budget.
+     - powerup, row supply_current (signoff/pending).
+   * - W2
+     - serious
+     - The core integrates on 10 pF plus 186 to 248 fF of extracted
+       wiring and well, the ramp on 10 pF, about 1 % of cutoff per 100 fF.
+     - The ramp node carries 0.22 pF of MIM for the mean. The well part
+       moves with corner and voltage, which a MIM does not follow.
+     - cutoff at the three corners on the extracted core.
+   * - W3
+     - serious
+     - pb comes from the amplifier during the search and from the diode
+       after done, so the amplifier's offset (0.8 to 1.4 mV sigma for a
+       35 um^2 tail) moves the cutoff by 1.5 to 2.7 % sigma.
+     - None yet. The amplifier should regulate the diode's drain with the
+       diode's gate on pb in both states.
+     - cutoff_mismatch (signoff/pending); stability_pb_amplifier.
+   * - W4
+     - minor
+     - The splitter's follower carried a fixed I_f, but its load 2 uR falls
+       to 0.94 I_f at +FS, so its pfet cut off above 7.5 I_f of input.
+     - The follower runs at I_f/2 with the replica's density, and holds up
+       to 15.75 I_f.
+     - thd at every corner; benches/block_kf_split_step.sp (design run).
