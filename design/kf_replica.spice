@@ -263,8 +263,7 @@ xshortp ramp      short_n   floor     vdd       sky130_fd_pr__pfet_01v8_lvt w=1 
 * Ramp node
 * ---------------------------------------------------------------------------
 
-xrampc  ramp      floor                         sky130_fd_pr__cap_mim_m3_1  w=70.56 l=70.56                                    $ 10 pF, the core capacitor
-xrampw  ramp      floor                         sky130_fd_pr__cap_mim_m3_1  w=10.5  l=10.5                                     $ 0.22 pF, the mean wiring and well load that extraction finds on a core state node
+xrampc  ramp      floor                         sky130_fd_pr__cap_mim_m3_1  w=68.56 l=68.56                                    $ 9.44 pF: the core's 10 pF and 0.22 pF of its extracted wiring, less the 0.78 pF that the comparator's input adds
 
 * The core state nodes carry about 0.45 pF of exponential-device gate
 * capacitance besides 10 pF, so an equal pfet_01v8 gate load is placed here.
