@@ -90,15 +90,20 @@ states.
 
 The input node sits on an nfet diode (uL) and a pfet diode from level s
 (uR), so iin = uL - uR by KCL. Level s is set by a replica stack at I_f and
-held by a flipped follower: the follower runs at a fixed I_f and a pfet
-supplies the 2 uR that the input and copy branches draw. The plain follower
+held by a flipped follower: the follower runs at a fixed I_f/2 and a pfet
+supplies the rest of the 2 uR that the input and copy branches draw. At
+I_f the follower's pfet cut off once 2 uR fell below I_f, at 7.5 I_f of
+input, so it runs at I_f/2 and holds up to 15.75 I_f. The plain follower
 of the first cut carried that current itself, so s sagged by about 50 mV at
 the peaks and the split lost its class-AB law. Core runs with s from an
 ideal source gave -44.2 dBc at ff_hot against -39.3 dBc with the plain
 follower, and the flipped follower gives -43.7 dBc. The follower loop was
 stepped from -FS to +FS input at ss_cold and ff_hot (scratch transient of
-the block bench): s settled within 2 us with no ringing, and its drain kept
-0.17 V at ss_cold.
+the block bench, and benches/block_kf_split_step.sp in
+benches/design_runs.toml up to +2 FS): on the extracted block s settles
+within 1 mV in 1.1 to 2.5 us, with a second peak of about a quarter of the
+first after the +2 FS step at ss_cold, and the follower's drain keeps
+0.17 V at ss_cold. No loop-gain bench shows its phase margin yet.
 
 The nfet and pfet diodes of the input do not share n, so uL uR is not held
 at I_Q^2. A DC sweep of the splitter alone at tt gave uL uR / I_Q^2 from
@@ -153,8 +158,9 @@ The THD column comes from a scratch variant of the bench with a full-scale
 The table gives the quiescent current of each block in units of I_f at tt.
 The core figures come from the operating point of benches/core.sp, one
 supply source per block, on the schematic. The rest is the powerup bench's
-quiescent current less the core, so it holds kf_dac, kf_replica and kf_comp
-together.
+quiescent current in the CI run (4.38 uA at code 30, I_f = 96.9 nA, with
+the core extracted) less the core, so it holds kf_dac, kf_replica and
+kf_comp together.
 
 .. list-table::
    :header-rows: 1
@@ -177,11 +183,11 @@ together.
      - 12
    * - kf_dac, kf_replica, kf_comp
      - 4.6
-     - RESTUNITS
+     - 4.9
      - 3.9
    * - total
      - 49.7
-     - TOTALUNITS
+     - 45.2
      - 40
 
 The splitter's replica runs at I_f and its cascode gates at I_f/2. The
@@ -282,13 +288,39 @@ or less at tt and ff_hot and 0.013 LSB at ss_cold (extracted core, k = 13/8).
 The code register takes the comparator's decision on the falling edge after
 the sample, init lasts 12 cycles, and done comes 144 us after en.
 
-The ``comp-delay`` make target runs benches/comp_delay.sp through
-``signoff sim`` at each corner. The first cut's runs (schematic, bench sinks
-of 90 nA, a 22 us ramp window) gave a comparator delay of 271 to 275 ns,
-about 2 uA during calibration and 16 to 26 nA idle. 12 mismatch samples of
-the comparator alone (tt, scratch decks) gave 2.7 mV of offset sigma against
-the 1 mV that the specification sizes it for, and the comparator is not
-resized yet (comparator_offset in signoff/pending).
+kf_comp has an lvt input pair of W = 80 um, L = 8 um with its wells on vdd,
+nfet diode loads of W = 4 um, L = 20 um with cross-coupled W = 1.4 um
+devices, an nfet second stage with a pfet mirror and a pfet third stage.
+benches/comp_offset.sp sweeps the comparator alone slowly up and down
+through its trip point, and the comparator_offset row holds the offset
+sigma over 16 samples at tt within 1 mV. The figures below come from
+``signoff sim`` runs of that bench and of benches/comp_delay.sp on the
+schematic.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - Offset sigma, 16 samples (mV)
+     - 0.53
+     - 0.54
+     - not run
+   * - Delay t_d at the ramp slope (ns)
+     - 270
+     - 245
+     - 280
+   * - Current during calibration (uA)
+     - 2.71
+     - 2.64
+     - 2.78
+
+A further 64 samples at tt with another seed gave 0.89 mV, so the 16
+samples of the row are a favourable draw. The comparator's input now loads
+the ramp with about 0.96 pF between the ramp's foot and the crossing, 0.78 pF
+more than before, and the ramp capacitor is smaller by that much.
 
 kf_cal searches with 24 start cycles. init is high for the first 12, while
 the bias lines are boosted and the integrator halves are shorted, and the
@@ -314,7 +346,62 @@ capacitance besides the 10 pF, of which 70 to 107 fF is well to substrate
 (signoff extract of the first drawn version). The a1 nodes carry about
 105 fF and the input nodes about 160 fF.
 
-5. Design failures
+5. Crossings
+============
+
+``make crossings`` runs the shortest bench of each block once at the
+crossings of the specification's ranges: slow and cold at 1.98 V
+(ss_cold_hv), fast and hot at 1.62 V (ff_hot_lv), and the passives against
+the transistors (ss_passives_low: slow and cold with res and cap low;
+ff_passives_high: fast and hot with res and cap high), each with the iptat
+of its temperature and resistor corner. The figures below come from its run
+on this tree, with the core extracted from its layout.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - ss_cold_hv
+     - ff_hot_lv
+     - ss_passives_low
+     - ff_passives_high
+   * - Whole filter: code, cutoff (kHz)
+     - 54, 24.33
+     - 11, 25.47
+     - 17, 23.69
+     - 45, 25.52
+   * - Whole filter: gain at 1 kHz (dB)
+     - 0.15
+     - -0.06
+     - -0.10
+     - 0.13
+   * - Largest ramp residue at a release (uV)
+     - 356
+     - 381
+     - 367
+     - 244
+   * - Block gains: kf_split, kf_integ, kf_diff (dB)
+     - 0.01, -0.11, -0.17
+     - 0.00, -0.26, -0.14
+     - 0.01, -0.26, -0.17
+     - 0.00, -0.17, -0.15
+   * - Comparator delay (ns), current (uA)
+     - 260, 2.73
+     - 270, 2.71
+     - 258, 2.57
+     - 268, 2.77
+   * - DAC span (max/min of nominal), DNL (LSB)
+     - 1.40/0.70, 0.04
+     - 1.40/0.70, 0.05
+     - 1.40/0.70, 0.04
+     - 1.40/0.70, 0.05
+
+Every block works at every crossing and the cutoff and gain limits hold,
+but ss_passives_low leaves the cutoff 0.8 % inside its lower limit, and the
+ramp residue exceeds the 0.3 mV aim at some releases of three crossings.
+Neither is mended yet, and the residue is listed in signoff/pending.
+
+6. Design failures
 ==================
 
 The failures below were met while designing and were fixed as described.
@@ -430,6 +517,39 @@ Half copies drifted with the narrow-channel shift
   The first try at a copies of I_f/2 used half-width sources and sinks, and
   the kit's narrow-channel shift left 7 % of I_f on each node, which moved
   the gain by -1 dB. The widths were set by simulation instead (section 2.1).
+
+Resizing alone did not reach 1 mV of offset
+  With the input pair's wells on its tail, the pair stayed saturated at the
+  ramp's foot at ff_hot only with weak-inversion loads, which need a large
+  area, and the lvt second stage needed a high first-stage gain. About 500
+  sizings of that topology (scratch decks) found none under 1 mV sigma
+  faster than about 400 ns. The wells went to vdd, which frees headroom
+  through the body effect, and the second stage became an nfet pair.
+
+The comparator's power-down left 13 nA
+  The sink gates on the comparator's new nfet bias line held it up for tens
+  of microseconds after cal_en fell. A pull-down on the line brought the
+  idle current to 1.2 nA.
+
+The comparator's input moved the cutoff 7 % up
+  With its wells on vdd the pair's gate-to-well capacitance is no longer
+  bootstrapped by the tail, and the ramp load rose from 0.18 to 0.96 pF.
+  The ramp capacitor was reduced by the difference.
+
+The pb amplifier slowed the DAC's sum node
+  The tail of the amplifier that regulates pb during calibration loaded the
+  DAC's sum node with 140 um^2 of gate, and that node became the slowest
+  after a code step (0.8 us at ss_cold). Its tail is now 35 um^2.
+
+Supply rejection fell on the extracted core
+  The whole filter on the extracted core gave 33.1 to 46.9 dB of supply
+  rejection, and ss_cold missed in every sample (35.4 dB with no mismatch).
+  A ripple variant of the core bench gave 47.6 dB at ss_cold on the
+  schematic and 40.0 dB on the extraction, with kf_dac a further 4.5 dB.
+  The state nodes ride on vdd through their capacitors, and the extraction
+  puts 186 to 248 fF on them to the substrate, unequal between the halves
+  (v2l 236 fF, v2r 248 fF), so ripple drives a differential current into
+  them. Not fixed yet: the halves' wiring and wells need to be balanced.
 
 vlnggen named its library ".so"
   ngspice vlnggen names its library after the first .v argument, and with

@@ -30,42 +30,62 @@ clock and not on C, n or temperature.
 | Block | File | Job |
 |---|---|---|
 | kf_dac | design/kf_dac.spice | 6-bit binary-weighted PMOS DAC off iptat, I_f = (63 + code) iptat / 96, bias lines |
-| kf_split | design/kf_split.spice | translinear class-AB splitter, iin = uL - uR, input node on NMOS to ground |
-| kf_integ | design/kf_integ.spice | four log-domain integrators with level copies, class-AB coupling |
+| kf_split | design/kf_split.spice | translinear class-AB splitter, iin = uL - uR, level s held by a flipped follower |
+| kf_integ | design/kf_integ.spice | four log-domain integrators with level copies, class-AB coupling, halves shorted during init |
 | kf_diff | design/kf_diff.spice | cascoded mirror differencer, outp - outn = x1L - x1R |
-| kf_replica | design/kf_replica.spice | 10 pF ramp at 5/3 I_f from its own line, 64:1 threshold pair |
-| kf_comp | design/kf_comp.spice | preamplified comparator, about 2 uA during calibration |
+| kf_replica | design/kf_replica.spice | ramp at 13/8 I_f on a node matched to the extracted core, 64:1 threshold pair, clocked reset phases |
+| kf_comp | design/kf_comp.spice | preamplified comparator for 1 mV offset sigma, about 2.7 uA during calibration |
 | kf_cal | rtl/kf_cal.sv | successive-approximation search, 16-cycle ramp per bit, clock gated when done |
-| kologfilter | design/kologfilter.spice | top level with estimated wire loads |
+| kologfilter | design/kologfilter.spice | top level, estimated wire loads on the nets outside the drawn core |
 
 ## 2. Results
 
 The figures below come from the whole `signoff run signoff/kologfilter.toml`
-that `.ci/run` made in a fresh clone of this tree (schematic with estimated
-wire loads, kit corner models, the logic in d_cosim through Verilator). No block is drawn yet, so no figure is
-from an extracted layout. Worst means the worst over the three corners, or
-over the mismatch samples where the row has them.
+that `.ci/run` made in a fresh clone of this tree with an empty HOME. The
+core (kf_split, kf_integ, kf_diff) is simulated from its extracted layout
+(capacitance only), and kf_dac, kf_replica and kf_comp from their
+schematics with estimated wire loads, with kit corner models and the logic
+in d_cosim through Verilator. signoff's own table labels these rows as
+schematic because not every block is drawn. Worst means the worst over the
+three corners, or over the mismatch samples where the row has them.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
-| Cutoff after calibration | 23.5 to 26.5 kHz | 24.10 to 25.93 kHz | ss_cold to ff_hot | met |
-| Cutoff, 16 mismatch samples | 23.5 to 26.5 kHz | 22.66 to 26.51 kHz | tt | missed |
-| Passband gain at 1 kHz | -0.5 to 0.5 dB | 0.12 dB | ff_hot | met |
-| THD at full scale, 1 kHz | -40 dBc max | -40.0 dBc | ff_hot | met, no margin |
-| Supply rejection, 8 mismatch samples per corner | 40 dB min | 39.6 dB | tt sample 3 | missed (2 of 24) |
-| Dynamic range (.noise estimate) | 60 dB min | 62.2 dB | ff_hot | met |
-| Calibration and settling | 150 us max | 140.5 us | ss_cold | met |
-| Supply current after calibration | 4 uA max | 5.18 uA | tt | missed |
-| Whole circuit, gain at 25 kHz, typical | -3.58 to -2.53 dB | -3.10 dB | tt | met |
-| Whole circuit, gain at 25 kHz | -3.58 to -2.53 dB | -3.29 to -2.71 dB | all corners | met |
-| THD at 8 I_Q (stretch) | -40 dBc max | -22.5 dBc | tt | missed |
+| Cutoff after calibration | 23.5 to 26.5 kHz | 23.83 to 25.40 kHz | ss_cold to ff_hot | met |
+| Cutoff, 16 mismatch samples | 23.5 to 26.5 kHz | 22.43 to 25.91 kHz | tt | missed (5 of 16) |
+| Passband gain at 1 kHz | -0.5 to 0.5 dB | 0.10 dB | ff_hot | met |
+| Passband gain, 16 mismatch samples (own row) | -0.5 to 0.5 dB | -0.95 to 1.08 dB | tt | missed (6 of 16) |
+| THD at full scale, 1 kHz | -40 dBc max | -44.3 dBc | ff_hot | met |
+| Supply rejection, 8 mismatch samples per corner | 40 dB min | 33.2 dB | ss_cold sample 1 | missed (15 of 24) |
+| Dynamic range (.noise estimate) | 60 dB min | 61.9 dB | ff_hot | met |
+| Calibration and settling | 150 us max | 143.5 us | every corner | met |
+| Supply current, quiescent | 4 uA max | 4.38 uA | tt | missed |
+| Whole circuit, gain at 25 kHz, typical | -3.58 to -2.53 dB | -3.32 dB | tt | met |
+| Whole circuit, gain at 25 kHz | -3.58 to -2.53 dB | -3.49 to -2.96 dB | all corners | met |
+| Comparator offset sigma, 16 samples (own row) | 1 mV max | 0.53 mV | tt | met |
+| THD at 8 I_Q (stretch) | -40 dBc max | -21.4 dBc | tt | missed |
 
-The calibrated codes are 52, 26 and 5 at ss_cold, tt and ff_hot. The model,
-the logic's bench, reset test and flow rows are not built yet. Every unmet row
-and unbuilt part is listed with its reason in signoff/pending. The whole run
-took 14.3 minutes of wall time on 8 cores. Single bench runs took 84 to
-152 s each in that run, with eight running at once, which is more than the
-60 s aimed at. The longest are the tone benches (distortion and system).
+The calibrated codes are 57, 30 and 8 at ss_cold, tt and ff_hot. The
+supply current with a DC input of 2 I_Q is 4.87 uA at tt. The planted b1
+fault is caught by the typical function row, and the planted layout fault
+of kf_integ by its LVS. The model, the logic's bench, reset test and flow
+rows are not built yet. Every unmet row and unbuilt part is listed with its
+reason in signoff/pending.
+
+The drawn blocks each pass DRC, LVS and their gain row alone at the three
+corners in the same CI run.
+
+| Block | Area (um^2) | Worst gain at 1 kHz, extracted (dB) |
+|---|---|---|
+| kf_split | 13 414 | 0.01 |
+| kf_integ | 67 629 | -0.25 |
+| kf_diff | 9 342 | -0.17 |
+
+The layouts are shown in doc/plots/BLOCK_layout.png. The signoff runs of the
+CI took 25.4 minutes of wall time on 8 cores, while other design runs
+shared the machine for part of it. Single bench runs of the whole circuit
+take 90 to 200 s, more than the 60 s aimed at; the longest are the tone
+benches (distortion and system).
 
 ## 3. Use
 
@@ -76,6 +96,9 @@ measurement code and the logic's plain test, then `signoff run` on each
 configuration in signoff/.
 
 The project needs the sign-off command `signoff` on the path, with ngspice 45,
-Verilator, Icarus Verilog, Python 3 and the SKY130 PDK under `$PDK_ROOT`.
+Verilator, Icarus Verilog, Magic, Python 3 and the SKY130 PDK under
+`$PDK_ROOT`. `make layout` draws the core into build/layout, and `make core`,
+`make crossings` and `make mismatch` are design runs outside CI whose
+results are recorded in doc/design_notes.rst.
 Only a run whose last line is `SIGNOFF PASS` is signed off. Rows and parts not
 met or not built yet are listed in signoff/pending, which CI prints.
