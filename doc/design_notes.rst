@@ -401,7 +401,41 @@ but ss_passives_low leaves the cutoff 0.8 % inside its lower limit, and the
 ramp residue exceeds the 0.3 mV aim at some releases of three crossings.
 Neither is mended yet, and the residue is listed in signoff/pending.
 
-6. Design failures
+6. Mismatch runs
+================
+
+``make mismatch`` runs the response bench over 48 samples of another draw
+than CI's (seed 48) at tt and at ss_cold, on the extracted core. Its run on
+this tree gave the figures below, and it ends with an error because the
+rows are missed.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+   * - Cutoff mean, sigma (kHz)
+     - 24.38, 1.34 (5.5 %)
+     - 23.85, 1.36 (5.7 %)
+   * - Cutoff range (kHz), samples outside 23.5 to 26.5
+     - 21.23 to 27.13, 15
+     - 20.67 to 27.04, 22
+   * - Gain mean, sigma (dB)
+     - 0.09, 0.52
+     - -0.04, 0.58
+   * - Gain range (dB), samples outside 0.5 dB
+     - -0.93 to 1.23, 18
+     - -1.17 to 1.23, 21
+   * - Codes
+     - 21 to 39
+     - 46 to 63
+
+The random part is about 5.5 % sigma, against the 1.2 % budget, and is led
+by the level copies of the core (section 2.5). At ss_cold 7 of the 48
+samples end on code 63, so the trim range runs out there as well.
+
+7. Design failures
 ==================
 
 The failures below were met while designing and were fixed as described.
