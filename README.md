@@ -83,9 +83,9 @@ corners in the same CI run.
 
 The layouts are shown in doc/plots/BLOCK_layout.png. The signoff runs of the
 CI took 25.4 minutes of wall time on 8 cores, while other design runs
-shared the machine for part of it. Single bench runs of the whole circuit
-take 90 to 200 s, more than the 60 s aimed at; the longest are the tone
-benches (distortion and system).
+shared the machine for part of it. The longest single bench runs, the tone
+benches (distortion and system), took about 3 minutes each in that run,
+more than the 60 s aimed at.
 
 ## 3. Use
 
