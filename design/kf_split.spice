@@ -45,7 +45,7 @@ xfb   x    pb   vdd  vdd  sky130_fd_pr__pfet_01v8      w=8  l=4    as=2.32 ad=2.
 xf1   x    gs   s    vss  sky130_fd_pr__nfet_01v8_lvt  w=5  l=1    as=1.45 ad=1.45 ps=10.6 pd=10.6  $ follower at the replica's density
 xf2   s    x    vdd  vdd  sky130_fd_pr__pfet_01v8_lvt  w=30 l=0.5  as=8.7  ad=8.7  ps=60.6 pd=60.6 $ feeds the load, so the follower's current stays fixed
 
-xq1   gs   pb   vdd  vdd  sky130_fd_pr__pfet_01v8      w=16 l=4    as=4.64 ad=4.64 ps=32.6 pd=32.6  $ I_f, the replica runs at half the output density
+xq1   gs   pb   vdd  vdd  sky130_fd_pr__pfet_01v8      w=16 l=4    as=4.64 ad=4.64 ps=32.6 pd=32.6  $ I_f, the replica at the density of its half-width devices
 xrf   gs   gs   sr   vss  sky130_fd_pr__nfet_01v8_lvt  w=10 l=1    as=2.9  ad=2.9  ps=20.6 pd=20.6  $ follower replica, same density at I_f
 xrb   xr   xr   sr   sr   sky130_fd_pr__pfet_01v8_lvt  w=8  l=8    as=2.32 ad=2.32 ps=16.6 pd=16.6  $ b replica, half width at I_f
 xra   xr   xr   vss  vss  sky130_fd_pr__nfet_01v8_lvt  w=8  l=8    as=2.32 ad=2.32 ps=16.6 pd=16.6  $ a replica, half width at I_f
