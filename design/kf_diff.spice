@@ -1,7 +1,7 @@
 * ---------------------------------------------------------------------------
 * kf_diff.spice  cascoded current-mirror output differencer
 * ---------------------------------------------------------------------------
-* outp = I_O + (x1L - x1R)/2 and outn = I_O - (x1L - x1R)/2 with I_O = 4.5 I_f.
+* outp = I_O + (x1L - x1R)/2 and outn = I_O - (x1L - x1R)/2 with I_O = 4.33 I_f.
 * Half-size class-AB devices read x1/2 from the level copies a1l and a1r.
 
 .subckt kf_diff vdd vss pb nb a1l a1r outp outn
@@ -16,11 +16,11 @@ xcn   pcm  nb   vss  vss  sky130_fd_pr__nfet_01v8  w=2  l=16   as=0.58 ad=0.58 p
 * ---------------------------------------------------------------------------
 * Positive leg
 * ---------------------------------------------------------------------------
-xop1  sp   pb   vdd  vdd  sky130_fd_pr__pfet_01v8  w=16 l=4    as=4.64 ad=4.64 ps=32.6 pd=32.6  $ I_O, four and a half units
+xop1  sp   pb   vdd  vdd  sky130_fd_pr__pfet_01v8  w=16 l=4    as=4.64 ad=4.64 ps=32.6 pd=32.6  $ I_O, 4.33 units
 xop2  sp   pb   vdd  vdd  sky130_fd_pr__pfet_01v8  w=16 l=4    as=4.64 ad=4.64 ps=32.6 pd=32.6
 xop3  sp   pb   vdd  vdd  sky130_fd_pr__pfet_01v8  w=16 l=4    as=4.64 ad=4.64 ps=32.6 pd=32.6
 xop4  sp   pb   vdd  vdd  sky130_fd_pr__pfet_01v8  w=16 l=4    as=4.64 ad=4.64 ps=32.6 pd=32.6
-xop5  sp   pb   vdd  vdd  sky130_fd_pr__pfet_01v8  w=8  l=4    as=2.32 ad=2.32 ps=16.6 pd=16.6  $ half unit
+xop5  sp   pb   vdd  vdd  sky130_fd_pr__pfet_01v8  w=4  l=4    as=1.16 ad=1.16 ps=8.58 pd=8.58  $ third of a unit, narrow-channel shift
 xxp   sp   a1l  vdd  vdd  sky130_fd_pr__pfet_01v8  w=11.82 l=4   as=3.43 ad=3.43 ps=24.5 pd=24.5  $ x1L/2
 xkp   outp pc   sp   vdd  sky130_fd_pr__pfet_01v8  w=40 l=1    as=11.6 ad=11.6 ps=80.6 pd=80.6  $ cascode
 xnp   outp dn   vss  vss  sky130_fd_pr__nfet_01v8  w=4  l=8    as=1.16 ad=1.16 ps=8.6  pd=8.6   $ sinks x1R/2
@@ -28,11 +28,11 @@ xnp   outp dn   vss  vss  sky130_fd_pr__nfet_01v8  w=4  l=8    as=1.16 ad=1.16 p
 * ---------------------------------------------------------------------------
 * Negative leg
 * ---------------------------------------------------------------------------
-xon1  sn   pb   vdd  vdd  sky130_fd_pr__pfet_01v8  w=16 l=4    as=4.64 ad=4.64 ps=32.6 pd=32.6  $ I_O, four and a half units
+xon1  sn   pb   vdd  vdd  sky130_fd_pr__pfet_01v8  w=16 l=4    as=4.64 ad=4.64 ps=32.6 pd=32.6  $ I_O, 4.33 units
 xon2  sn   pb   vdd  vdd  sky130_fd_pr__pfet_01v8  w=16 l=4    as=4.64 ad=4.64 ps=32.6 pd=32.6
 xon3  sn   pb   vdd  vdd  sky130_fd_pr__pfet_01v8  w=16 l=4    as=4.64 ad=4.64 ps=32.6 pd=32.6
 xon4  sn   pb   vdd  vdd  sky130_fd_pr__pfet_01v8  w=16 l=4    as=4.64 ad=4.64 ps=32.6 pd=32.6
-xon5  sn   pb   vdd  vdd  sky130_fd_pr__pfet_01v8  w=8  l=4    as=2.32 ad=2.32 ps=16.6 pd=16.6  $ half unit
+xon5  sn   pb   vdd  vdd  sky130_fd_pr__pfet_01v8  w=4  l=4    as=1.16 ad=1.16 ps=8.58 pd=8.58  $ third of a unit, narrow-channel shift
 xxn   sn   a1r  vdd  vdd  sky130_fd_pr__pfet_01v8  w=11.82 l=4   as=3.43 ad=3.43 ps=24.5 pd=24.5  $ x1R/2
 xkn   outn pc   sn   vdd  sky130_fd_pr__pfet_01v8  w=40 l=1    as=11.6 ad=11.6 ps=80.6 pd=80.6  $ cascode
 xnn   outn dp   vss  vss  sky130_fd_pr__nfet_01v8  w=4  l=8    as=1.16 ad=1.16 ps=8.6  pd=8.6   $ sinks x1L/2

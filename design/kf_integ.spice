@@ -108,35 +108,27 @@ xb2r_b v2r  a2l  vdd  vdd  sky130_fd_pr__pfet_01v8  w=12 l=4    as=3.48 ad=3.48 
 * ---------------------------------------------------------------------------
 * Input level nodes
 * ---------------------------------------------------------------------------
-xsul1  ul   pb   vdd  vdd  sky130_fd_pr__pfet_01v8  w=16 l=4    as=4.64 ad=4.64 ps=32.6 pd=32.6  $ I_f for g copy
-xsul2  ul   pb   vdd  vdd  sky130_fd_pr__pfet_01v8  w=16 l=4    as=4.64 ad=4.64 ps=32.6 pd=32.6  $ I_f for a copy
-xgul_a gul  gul  ul   ul   sky130_fd_pr__pfet_01v8  w=12 l=4    as=3.48 ad=3.48 ps=24.6 pd=24.6  $ exponential unit
-xgul_b gul  gul  ul   ul   sky130_fd_pr__pfet_01v8  w=12 l=4    as=3.48 ad=3.48 ps=24.6 pd=24.6  $ second half, drawn as two fingers
-xkulu  gul  nb   kul  vss  sky130_fd_pr__nfet_01v8  w=6  l=1    as=1.74 ad=1.74 ps=12.6 pd=12.6  $ cascode half, 24x the aspect
-xkul   kul  nb   vss  vss  sky130_fd_pr__nfet_01v8  w=4  l=16   as=1.16 ad=1.16 ps=8.6  pd=8.6   $ I_f sink, 64 um^2 against flicker
-xaul1  aul  aul  ul   ul   sky130_fd_pr__pfet_01v8  w=16 l=0.5  as=4.64 ad=4.64 ps=32.6 pd=32.6   $ class-AB level copy
-xaul2  aul  aul  ul   ul   sky130_fd_pr__pfet_01v8  w=16 l=0.5  as=4.64 ad=4.64 ps=32.6 pd=32.6   $ finger
-xaul3  aul  aul  ul   ul   sky130_fd_pr__pfet_01v8  w=16 l=0.5  as=4.64 ad=4.64 ps=32.6 pd=32.6   $ finger
-xaul4  aul  aul  ul   ul   sky130_fd_pr__pfet_01v8  w=16 l=0.5  as=4.64 ad=4.64 ps=32.6 pd=32.6   $ finger
-xaul5  aul  aul  ul   ul   sky130_fd_pr__pfet_01v8  w=16 l=0.5  as=4.64 ad=4.64 ps=32.6 pd=32.6   $ finger
-xjulu  aul  nb   jul  vss  sky130_fd_pr__nfet_01v8  w=6  l=1    as=1.74 ad=1.74 ps=12.6 pd=12.6  $ cascode half, 24x the aspect
-xjul   jul  nb   vss  vss  sky130_fd_pr__nfet_01v8  w=4  l=16   as=1.16 ad=1.16 ps=8.6  pd=8.6   $ I_f sink, 64 um^2 against flicker
+* Their copies run at I_f/2. The a copy's sink sets the level of uL against
+* vdd, and so the input gain (0.7 dB for 11 % of its current).
+xsul1  ul   pb   vdd  vdd  sky130_fd_pr__pfet_01v8  w=7.63 l=4  as=2.21 ad=2.21 ps=15.9 pd=15.9  $ I_f/2 for g copy
+xsul2  ul   pb   vdd  vdd  sky130_fd_pr__pfet_01v8  w=7    l=4  as=2.03 ad=2.03 ps=14.6 pd=14.6  $ a little under the sink, so xbul never carries less than uL
+xgul_a gul  gul  ul   ul   sky130_fd_pr__pfet_01v8  w=12 l=4    as=3.48 ad=3.48 ps=24.6 pd=24.6  $ exponential unit at I_f/2, half of the a0 devices
+xkulu  gul  nb   kul  vss  sky130_fd_pr__nfet_01v8  w=3.3 l=1   as=0.96 ad=0.96 ps=7.18 pd=7.18  $ cascode half
+xkul   kul  nb   vss  vss  sky130_fd_pr__nfet_01v8  w=2.21 l=16 as=0.64 ad=0.64 ps=5.0  pd=5.0   $ I_f/2 sink, width set for narrow-channel shift
+xaul   aul  aul  ul   ul   sky130_fd_pr__pfet_01v8  w=40 l=0.5  as=11.6 ad=11.6 ps=80.6 pd=80.6   $ I_f/2, class-AB level copy
+xjulu  aul  nb   jul  vss  sky130_fd_pr__nfet_01v8  w=3.3 l=1   as=0.96 ad=0.96 ps=7.18 pd=7.18  $ cascode half
+xjul   jul  nb   vss  vss  sky130_fd_pr__nfet_01v8  w=2.12 l=16 as=0.61 ad=0.61 ps=4.82 pd=4.82  $ I_f/2 sink, sets the input gain
 xbul_a ul   aul  vdd  vdd  sky130_fd_pr__pfet_01v8  w=12 l=4    as=3.48 ad=3.48 ps=24.6 pd=24.6  $ carries uL, sunk by kf_split
 xbul_b ul   aul  vdd  vdd  sky130_fd_pr__pfet_01v8  w=12 l=4    as=3.48 ad=3.48 ps=24.6 pd=24.6  $ second half, drawn as two fingers
 
-xsur1  ur   pb   vdd  vdd  sky130_fd_pr__pfet_01v8  w=16 l=4    as=4.64 ad=4.64 ps=32.6 pd=32.6  $ I_f for g copy
-xsur2  ur   pb   vdd  vdd  sky130_fd_pr__pfet_01v8  w=16 l=4    as=4.64 ad=4.64 ps=32.6 pd=32.6  $ I_f for a copy
-xgur_a gur  gur  ur   ur   sky130_fd_pr__pfet_01v8  w=12 l=4    as=3.48 ad=3.48 ps=24.6 pd=24.6  $ exponential unit
-xgur_b gur  gur  ur   ur   sky130_fd_pr__pfet_01v8  w=12 l=4    as=3.48 ad=3.48 ps=24.6 pd=24.6  $ second half, drawn as two fingers
-xkuru  gur  nb   kur  vss  sky130_fd_pr__nfet_01v8  w=6  l=1    as=1.74 ad=1.74 ps=12.6 pd=12.6  $ cascode half, 24x the aspect
-xkur   kur  nb   vss  vss  sky130_fd_pr__nfet_01v8  w=4  l=16   as=1.16 ad=1.16 ps=8.6  pd=8.6   $ I_f sink, 64 um^2 against flicker
-xaur1  aur  aur  ur   ur   sky130_fd_pr__pfet_01v8  w=16 l=0.5  as=4.64 ad=4.64 ps=32.6 pd=32.6   $ class-AB level copy
-xaur2  aur  aur  ur   ur   sky130_fd_pr__pfet_01v8  w=16 l=0.5  as=4.64 ad=4.64 ps=32.6 pd=32.6   $ finger
-xaur3  aur  aur  ur   ur   sky130_fd_pr__pfet_01v8  w=16 l=0.5  as=4.64 ad=4.64 ps=32.6 pd=32.6   $ finger
-xaur4  aur  aur  ur   ur   sky130_fd_pr__pfet_01v8  w=16 l=0.5  as=4.64 ad=4.64 ps=32.6 pd=32.6   $ finger
-xaur5  aur  aur  ur   ur   sky130_fd_pr__pfet_01v8  w=16 l=0.5  as=4.64 ad=4.64 ps=32.6 pd=32.6   $ finger
-xjuru  aur  nb   jur  vss  sky130_fd_pr__nfet_01v8  w=6  l=1    as=1.74 ad=1.74 ps=12.6 pd=12.6  $ cascode half, 24x the aspect
-xjur   jur  nb   vss  vss  sky130_fd_pr__nfet_01v8  w=4  l=16   as=1.16 ad=1.16 ps=8.6  pd=8.6   $ I_f sink, 64 um^2 against flicker
+xsur1  ur   pb   vdd  vdd  sky130_fd_pr__pfet_01v8  w=7.63 l=4  as=2.21 ad=2.21 ps=15.9 pd=15.9  $ I_f/2 for g copy
+xsur2  ur   pb   vdd  vdd  sky130_fd_pr__pfet_01v8  w=7    l=4  as=2.03 ad=2.03 ps=14.6 pd=14.6  $ a little under the sink, so xbur never carries less than uR
+xgur_a gur  gur  ur   ur   sky130_fd_pr__pfet_01v8  w=12 l=4    as=3.48 ad=3.48 ps=24.6 pd=24.6  $ exponential unit at I_f/2, half of the a0 devices
+xkuru  gur  nb   kur  vss  sky130_fd_pr__nfet_01v8  w=3.3 l=1   as=0.96 ad=0.96 ps=7.18 pd=7.18  $ cascode half
+xkur   kur  nb   vss  vss  sky130_fd_pr__nfet_01v8  w=2.21 l=16 as=0.64 ad=0.64 ps=5.0  pd=5.0   $ I_f/2 sink, width set for narrow-channel shift
+xaur   aur  aur  ur   ur   sky130_fd_pr__pfet_01v8  w=40 l=0.5  as=11.6 ad=11.6 ps=80.6 pd=80.6   $ I_f/2, class-AB level copy
+xjuru  aur  nb   jur  vss  sky130_fd_pr__nfet_01v8  w=3.3 l=1   as=0.96 ad=0.96 ps=7.18 pd=7.18  $ cascode half
+xjur   jur  nb   vss  vss  sky130_fd_pr__nfet_01v8  w=2.12 l=16 as=0.61 ad=0.61 ps=4.82 pd=4.82  $ I_f/2 sink, sets the input gain
 xbur_a ur   aur  vdd  vdd  sky130_fd_pr__pfet_01v8  w=12 l=4    as=3.48 ad=3.48 ps=24.6 pd=24.6  $ carries uR, sunk by kf_split
 xbur_b ur   aur  vdd  vdd  sky130_fd_pr__pfet_01v8  w=12 l=4    as=3.48 ad=3.48 ps=24.6 pd=24.6  $ second half, drawn as two fingers
 

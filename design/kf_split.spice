@@ -45,16 +45,16 @@ xfb   x    pb   vdd  vdd  sky130_fd_pr__pfet_01v8      w=8  l=4    as=2.32 ad=2.
 xf1   x    gs   s    vss  sky130_fd_pr__nfet_01v8_lvt  w=5  l=1    as=1.45 ad=1.45 ps=10.6 pd=10.6  $ follower at the replica's density
 xf2   s    x    vdd  vdd  sky130_fd_pr__pfet_01v8_lvt  w=30 l=0.5  as=8.7  ad=8.7  ps=60.6 pd=60.6 $ feeds the load, so the follower's current stays fixed
 
-xq1   gs   pb   vdd  vdd  sky130_fd_pr__pfet_01v8      w=16 l=4    as=4.64 ad=4.64 ps=32.6 pd=32.6  $ I_f, the replica at the density of its half-width devices
-xrf   gs   gs   sr   vss  sky130_fd_pr__nfet_01v8_lvt  w=10 l=1    as=2.9  ad=2.9  ps=20.6 pd=20.6  $ follower replica, same density at I_f
-xrb   xr   xr   sr   sr   sky130_fd_pr__pfet_01v8_lvt  w=8  l=8    as=2.32 ad=2.32 ps=16.6 pd=16.6  $ b replica, half width at I_f
-xra   xr   xr   vss  vss  sky130_fd_pr__nfet_01v8_lvt  w=8  l=8    as=2.32 ad=2.32 ps=16.6 pd=16.6  $ a replica, half width at I_f
+xq1   gs   pb   vdd  vdd  sky130_fd_pr__pfet_01v8      w=7.63 l=4  as=2.21 ad=2.21 ps=15.9 pd=15.9  $ I_f/2, the replica at the density of its quarter-width devices
+xrf   gs   gs   sr   vss  sky130_fd_pr__nfet_01v8_lvt  w=5  l=1    as=1.45 ad=1.45 ps=10.6 pd=10.6  $ follower replica, same size and current
+xrb   xr   xr   sr   sr   sky130_fd_pr__pfet_01v8_lvt  w=4  l=8    as=1.16 ad=1.16 ps=8.58 pd=8.58  $ b replica, quarter width at I_f/2
+xra   xr   xr   vss  vss  sky130_fd_pr__nfet_01v8_lvt  w=4  l=8    as=1.16 ad=1.16 ps=8.58 pd=8.58  $ a replica, quarter width at I_f/2
 
 * ---------------------------------------------------------------------------
 * Cascode gates
 * ---------------------------------------------------------------------------
-xcn1  cn   pb   vdd  vdd  sky130_fd_pr__pfet_01v8      w=8  l=4    as=2.32 ad=2.32 ps=16.6 pd=16.6  $ I_f/2, a cascode gate needs no precision
-xcn2  cn   cn   vss  vss  sky130_fd_pr__nfet_01v8_lvt  w=0.5 l=20  as=0.15 ad=0.15 ps=1.6  pd=1.6   $ weak device puts 0.15 V on the mirror drains
+xcn1  cn   pb   vdd  vdd  sky130_fd_pr__pfet_01v8      w=4  l=4    as=1.16 ad=1.16 ps=8.58 pd=8.58  $ about I_f/4, a cascode gate needs no precision
+xcn2  cn   cn   vss  vss  sky130_fd_pr__nfet_01v8_lvt  w=0.42 l=20 as=0.122 ad=0.122 ps=1.42 pd=1.42 $ narrowest, puts 0.17 V on the mirror drains
 xcp1u cp   nb   cpm  vss  sky130_fd_pr__nfet_01v8      w=3  l=1    as=0.87 ad=0.87 ps=6.58 pd=6.58  $ cascode half, 24x the aspect
 xcp1  cpm  nb   vss  vss  sky130_fd_pr__nfet_01v8      w=2  l=16   as=0.58 ad=0.58 ps=4.58 pd=4.58  $ I_f/2
 xcp2  cp   cp   s    s    sky130_fd_pr__pfet_01v8_lvt  w=0.5 l=20  as=0.15 ad=0.15 ps=1.6  pd=1.6   $ weak device puts 0.15 V on the mirror drains

@@ -32,8 +32,8 @@ set sizes {
     {xon3   pfet_01v8   16     4    1   sn    pb    vdd   vdd}
     {xop4   pfet_01v8   16     4    1   sp    pb    vdd   vdd}
     {xon4   pfet_01v8   16     4    1   sn    pb    vdd   vdd}
-    {xop5   pfet_01v8   8      4    1   sp    pb    vdd   vdd}
-    {xon5   pfet_01v8   8      4    1   sn    pb    vdd   vdd}
+    {xop5   pfet_01v8   4      4    1   sp    pb    vdd   vdd}
+    {xon5   pfet_01v8   4      4    1   sn    pb    vdd   vdd}
 }
 
 # Rows, bottom up. The readers of a1l and a1r stand in common centroid, and

@@ -9,7 +9,8 @@ source [file join [file dirname [info script]] common.tcl]
 # ---------------------------------------------------------------------------
 # Every W = 24 um exponential or class-AB device is drawn as two halves
 # (_a and _b) in common centroid with its partner of the other half. The
-# level copies of the second states run at I_f/2.
+# level copies of the second states and of the input run at I_f/2, and the
+# input's exponential units are single halves.
 
 #       name   top   w      l
 set caps {
@@ -37,14 +38,14 @@ set sizes {
     {xj2l     nfet_01v8   2.21   16   1   j2l   nb    vss   vss}
     {xj2ru    nfet_01v8   3.3    1    1   a2r   nb    j2r   vss}
     {xj2r     nfet_01v8   2.21   16   1   j2r   nb    vss   vss}
-    {xkulu    nfet_01v8   6      1    1   gul   nb    kul   vss}
-    {xkul     nfet_01v8   4      16   1   kul   nb    vss   vss}
-    {xkuru    nfet_01v8   6      1    1   gur   nb    kur   vss}
-    {xkur     nfet_01v8   4      16   1   kur   nb    vss   vss}
-    {xjulu    nfet_01v8   6      1    1   aul   nb    jul   vss}
-    {xjul     nfet_01v8   4      16   1   jul   nb    vss   vss}
-    {xjuru    nfet_01v8   6      1    1   aur   nb    jur   vss}
-    {xjur     nfet_01v8   4      16   1   jur   nb    vss   vss}
+    {xkulu    nfet_01v8   3.3    1    1   gul   nb    kul   vss}
+    {xkul     nfet_01v8   2.21   16   1   kul   nb    vss   vss}
+    {xkuru    nfet_01v8   3.3    1    1   gur   nb    kur   vss}
+    {xkur     nfet_01v8   2.21   16   1   kur   nb    vss   vss}
+    {xjulu    nfet_01v8   3.3    1    1   aul   nb    jul   vss}
+    {xjul     nfet_01v8   2.12   16   1   jul   nb    vss   vss}
+    {xjuru    nfet_01v8   3.3    1    1   aur   nb    jur   vss}
+    {xjur     nfet_01v8   2.12   16   1   jur   nb    vss   vss}
     {xs1l1    pfet_01v8   16     4    1   v1l   pb    vdd   vdd}
     {xs1r1    pfet_01v8   16     4    1   v1r   pb    vdd   vdd}
     {xs1r2    pfet_01v8   16     4    1   v1r   pb    vdd   vdd}
@@ -53,18 +54,18 @@ set sizes {
     {xs2r1    pfet_01v8   16     4    1   v2r   pb    vdd   vdd}
     {xs2r2    pfet_01v8   7.63   4    1   v2r   pb    vdd   vdd}
     {xs2l2    pfet_01v8   7.63   4    1   v2l   pb    vdd   vdd}
-    {xsul1    pfet_01v8   16     4    1   ul    pb    vdd   vdd}
-    {xsur1    pfet_01v8   16     4    1   ur    pb    vdd   vdd}
-    {xsur2    pfet_01v8   16     4    1   ur    pb    vdd   vdd}
-    {xsul2    pfet_01v8   16     4    1   ul    pb    vdd   vdd}
+    {xsul1    pfet_01v8   7.63   4    1   ul    pb    vdd   vdd}
+    {xsur1    pfet_01v8   7.63   4    1   ur    pb    vdd   vdd}
+    {xsur2    pfet_01v8   7      4    1   ur    pb    vdd   vdd}
+    {xsul2    pfet_01v8   7      4    1   ul    pb    vdd   vdd}
     {xd2l     pfet_01v8   22.63  4    1   v2l   pb    vdd   vdd}
     {xd2r     pfet_01v8   22.63  4    1   v2r   pb    vdd   vdd}
     {xa1l     pfet_01v8   80     0.5  5   a1l   a1l   v1l   v1l}
     {xa1r     pfet_01v8   80     0.5  5   a1r   a1r   v1r   v1r}
     {xa2l     pfet_01v8   40     0.5  1   a2l   a2l   v2l   v2l}
     {xa2r     pfet_01v8   40     0.5  1   a2r   a2r   v2r   v2r}
-    {xaul     pfet_01v8   80     0.5  5   aul   aul   ul    ul}
-    {xaur     pfet_01v8   80     0.5  5   aur   aur   ur    ur}
+    {xaul     pfet_01v8   40     0.5  1   aul   aul   ul    ul}
+    {xaur     pfet_01v8   40     0.5  1   aur   aur   ur    ur}
     {xdum1    pfet_01v8   12     4    1   vdd   vdd   vdd   vdd}
     {xg1l_a   pfet_01v8   12     4    1   g1l   g1l   v1l   v1l}
     {xg1r_a   pfet_01v8   12     4    1   g1r   g1r   v1r   v1r}
@@ -96,8 +97,6 @@ set sizes {
     {xb2l_b   pfet_01v8   12     4    1   v2l   a2r   vdd   vdd}
     {xgul_a   pfet_01v8   12     4    1   gul   gul   ul    ul}
     {xgur_a   pfet_01v8   12     4    1   gur   gur   ur    ur}
-    {xgur_b   pfet_01v8   12     4    1   gur   gur   ur    ur}
-    {xgul_b   pfet_01v8   12     4    1   gul   gul   ul    ul}
     {xbul_a   pfet_01v8   12     4    1   ul    aul   vdd   vdd}
     {xbur_a   pfet_01v8   12     4    1   ur    aur   vdd   vdd}
     {xbur_b   pfet_01v8   12     4    1   ur    aur   vdd   vdd}
@@ -119,7 +118,7 @@ set rows {
     {xdum1 xg1l_a xg1r_a xg1r_b xg1l_b xe1l_a xe1r_a xe1r_b xe1l_b
      xb1l_a xb1r_a xb1r_b xb1l_b xg2l_a xg2r_a xg2r_b xg2l_b
      xf2l_a xf2r_a xf2r_b xf2l_b xu2l_a xu2r_a xu2r_b xu2l_b
-     xb2l_a xb2r_a xb2r_b xb2l_b xgul_a xgur_a xgur_b xgul_b
+     xb2l_a xb2r_a xb2r_b xb2l_b xgul_a xgur_a
      xbul_a xbur_a xbur_b xbul_b xdum2}
 }
 

@@ -13,27 +13,27 @@ set sizes {
     {xma    nfet_01v8_lvt   16   8    1   mu    iin   vss   vss}
     {xmd    nfet_01v8_lvt   16   8    1   md    d     vss   vss}
     {xmr    nfet_01v8_lvt   16   8    1   mr    d     vss   vss}
-    {xra    nfet_01v8_lvt   8    8    1   xr    xr    vss   vss}
+    {xra    nfet_01v8_lvt   4    8    1   xr    xr    vss   vss}
     {xac    nfet_01v8_lvt   16   1    1   iin   cn    ma    vss}
     {xmac   nfet_01v8_lvt   16   1    1   ul    cn    mu    vss}
     {xmdc   nfet_01v8_lvt   16   1    1   d     cn    md    vss}
     {xmrc   nfet_01v8_lvt   16   1    1   ur    cn    mr    vss}
     {xf1    nfet_01v8_lvt   5    1    1   x     gs    s     vss}
-    {xrf    nfet_01v8_lvt   10   1    1   gs    gs    sr    vss}
-    {xcn2   nfet_01v8_lvt   0.5  20   1   cn    cn    vss   vss}
+    {xrf    nfet_01v8_lvt   5    1    1   gs    gs    sr    vss}
+    {xcn2   nfet_01v8_lvt   0.42 20   1   cn    cn    vss   vss}
     {xst    nfet_01v8       0.42 4    1   iin   iin   ma    vss}
     {xcp1u  nfet_01v8       3    1    1   cp    nb    cpm   vss}
     {xcp1   nfet_01v8       2    16   1   cpm   nb    vss   vss}
     {xb     pfet_01v8_lvt   16   8    1   mb    iin   s     s}
     {xmb    pfet_01v8_lvt   16   8    1   mv    iin   s     s}
-    {xrb    pfet_01v8_lvt   8    8    1   xr    xr    sr    sr}
+    {xrb    pfet_01v8_lvt   4    8    1   xr    xr    sr    sr}
     {xbc    pfet_01v8_lvt   16   1    1   iin   cp    mb    s}
     {xmbc   pfet_01v8_lvt   16   1    1   d     cp    mv    s}
     {xcp2   pfet_01v8_lvt   0.5  20   1   cp    cp    s     s}
-    {xq1    pfet_01v8       16   4    1   gs    pb    vdd   vdd}
+    {xq1    pfet_01v8       7.63 4    1   gs    pb    vdd   vdd}
     {xfb    pfet_01v8       8    4    1   x     pb    vdd   vdd}
     {xf2    pfet_01v8_lvt   30   0.5  1   s     x     vdd   vdd}
-    {xcn1   pfet_01v8       8    4    1   cn    pb    vdd   vdd}
+    {xcn1   pfet_01v8       4    4    1   cn    pb    vdd   vdd}
 }
 
 # Rows, bottom up. The mirror pairs sit side by side.
