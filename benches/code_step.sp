@@ -50,6 +50,9 @@ xcsrc  xin   0     sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
 xlp    outp  outp  0  0  sky130_fd_pr__nfet_01v8  w=2 l=2  as=0.58 ad=0.58 ps=4.6 pd=4.6
 xln    outn  outn  0  0  sky130_fd_pr__nfet_01v8  w=2 l=2  as=0.58 ad=0.58 ps=4.6 pd=4.6
 
+* The ramp current is read to 0.01 LSB (15 pA), below the default tolerances.
+.options reltol=1e-5 abstol=1e-15
+
 .control
 set num_threads=1
 save @m.xdut.xrep.xtoramp.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xrep.xtodump.msky130_fd_pr__pfet_01v8_lvt[id]

@@ -20,7 +20,6 @@ vhalf   half     0  {vdd/2}
 * of the DAC's geometry at I_f.
 iref    vdd_tb   sink_ref  90n
 xsref   sink_ref sink_ref  0  0  sky130_fd_pr__nfet_01v8  w=2  l=8    as=0.58 ad=0.58 ps=4.58 pd=4.58  $ the nb device of the DAC
-xsramp  iramp    sink_ref  0  0  sky130_fd_pr__nfet_01v8  w=2  l=8    as=0.58 ad=0.58 ps=4.58 pd=4.58  $ I_f into iramp
 xscmp   icmp     sink_ref  0  0  sky130_fd_pr__nfet_01v8  w=2  l=8    as=0.58 ad=0.58 ps=4.58 pd=4.58  $ I_f into icmp
 ipb     pb       0         90n
 xpb     pb       pb        vdd_tb   vdd_tb   sky130_fd_pr__pfet_01v8  w=16  l=4   as=4.64 ad=4.64 ps=32.6 pd=32.6  $ the pb diode of the DAC
@@ -45,7 +44,7 @@ vset    ramp_set 0  pulse(0 {vdd} 7u 10n 10n 2.5u 26u)
 * Blocks and load
 * ---------------------------------------------------------------------------
 
-xrep    vdd_rep  0  pb  cal_en  0  ramp_rst  ramp_sht  ramp_set  iramp  ramp  vhi  kf_replica
+xrep    vdd_rep  0  pb  cal_en  0  ramp_rst  ramp_sht  ramp_set  ramp  vhi  kf_replica
 xcmp    vdd_cmp  0  cal_en  ramp  vhi  icmp  cmp  kf_comp
 xload   0  cmp  0  0  sky130_fd_pr__nfet_01v8  w=1  l=0.5  as=0.29 ad=0.29 ps=2.58 pd=2.58  $ about 5 fF, a digital buffer input
 

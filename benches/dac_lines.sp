@@ -9,7 +9,8 @@
 * Supplies and inputs
 * ---------------------------------------------------------------------------
 * The DAC has its own supply so that its current can be read apart from the
-* consumers. en rises at 10 us with a 10 us init pulse and 10 ns edges.
+* consumers. en and reg_en rise at 10 us with a 10 us init pulse and 10 ns
+* edges.
 vdac     vdd      0     {vdd}
 vload    vload    0     {vdd}
 iptat    iptat    0     {iptat}
@@ -23,16 +24,17 @@ vc3      c3       0     {vdd}
 vc2      c2       0     0
 vc1      c1       0     {vdd}
 vc0      c0       0     {vdd}
-vramp    iramp    0     0.9
 vcmp     icmp     0     0.9
 
-xdac vdd 0 en init reg_en iptat c5 c4 c3 c2 c1 c0 pb nb iramp icmp kf_dac
+xdac vdd 0 en init reg_en iptat c5 c4 c3 c2 c1 c0 pb nb icmp kf_dac
 
 * ---------------------------------------------------------------------------
 * Consumers
 * ---------------------------------------------------------------------------
-* One device of each line is measured into 0.9 V. The rest stand in for the
-* core's gate load (40 on pb, 20 on nb) and drain into their own supply.
+* One device of each line is measured into 0.9 V, and the pb meter stands for
+* the ramp's source units in the code sweep and the code step. The rest stand
+* in for the core's gate load (40 on pb, 20 on nb) and drain into their own
+* supply.
 vpb_meter  pb_meter  0  0.9
 vnb_meter  nb_meter  0  0.9
 xpb_meter  pb_meter  pb  vload  vload  sky130_fd_pr__pfet_01v8  w=16  l=4  as=4.64  ad=4.64  ps=32.6  pd=32.6
@@ -112,11 +114,9 @@ set num_threads=1
 op
 let ipb_na   = i(vpb_meter)*1e9
 let inb_na   = -i(vnb_meter)*1e9
-let iramp_na = -i(vramp)*1e9
 let icmp_na  = -i(vcmp)*1e9
 echo "ipb_na = $&ipb_na"
 echo "inb_na = $&inb_na"
-echo "iramp_na = $&iramp_na"
 echo "icmp_na = $&icmp_na"
 
 * code sweep
@@ -127,7 +127,7 @@ let reference = @iptat[dc]
 set supply = "$&supply"
 set reference = "$&reference"
 setplot const
-let ramp = vector(64)
+let unit = vector(64)
 let code = 0
 while code < 64
   let level0 = $supply*(code - 2*floor(code/2))
@@ -143,18 +143,18 @@ while code < 64
   alter vc4 dc = $&level4
   alter vc5 dc = $&level5
   op
-  let const.ramp[const.code] = -i(vramp)
+  let const.unit[const.code] = i(vpb_meter)
   setplot const
   let code = code + 1
 end
 setplot const
-let ratio_max = ramp[63]/ramp[27]
-let ratio_min = ramp[0]/ramp[27]
-let lsb = (ramp[63] - ramp[0])/63
+let ratio_max = unit[63]/unit[27]
+let ratio_min = unit[0]/unit[27]
+let lsb = (unit[63] - unit[0])/63
 let dnl_max_lsb = 0
 let step = 1
 while step < 64
-  let dnl = abs((ramp[step] - ramp[step - 1])/lsb - 1)
+  let dnl = abs((unit[step] - unit[step - 1])/lsb - 1)
   if dnl > dnl_max_lsb
     let dnl_max_lsb = dnl
   end
@@ -172,24 +172,21 @@ alter vc2 dc = 0
 alter vc3 dc = $supply
 alter vc4 dc = $supply
 alter vc5 dc = 0
-save vpb_meter#branch vnb_meter#branch vramp#branch vcmp#branch vdac#branch
+save vpb_meter#branch vnb_meter#branch vcmp#branch vdac#branch
 tran 20n 130u 0 200n
 meas tran pb_end    find vpb_meter#branch at=69.9u
 meas tran nb_end    find vnb_meter#branch at=69.9u
-meas tran ramp_end  find vramp#branch     at=69.9u
 meas tran cmp_end   find vcmp#branch      at=69.9u
-meas tran ramp_high find vramp#branch     at=99.9u
-meas tran ramp_low  find vramp#branch     at=129.9u
+meas tran unit_high find vpb_meter#branch at=99.9u
+meas tran unit_low  find vpb_meter#branch at=129.9u
 meas tran idd_avg   avg  vdac#branch      from=60u to=69.9u
 let pb_error   = abs(vpb_meter#branch/pb_end - 1)
 let nb_error   = abs(vnb_meter#branch/nb_end - 1)
-let ramp_error = abs(vramp#branch/ramp_end - 1)
 let cmp_error  = abs(vcmp#branch/cmp_end - 1)
-let rise_error = abs(vramp#branch/ramp_high - 1)
-let fall_error = abs(vramp#branch/ramp_low - 1)
+let rise_error = abs(vpb_meter#branch/unit_high - 1)
+let fall_error = abs(vpb_meter#branch/unit_low - 1)
 meas tran pb_last   when pb_error=0.005   cross=last from=10u  to=69.9u
 meas tran nb_last   when nb_error=0.005   cross=last from=10u  to=69.9u
-meas tran ramp_last when ramp_error=0.005 cross=last from=10u  to=69.9u
 meas tran cmp_last  when cmp_error=0.005  cross=last from=10u  to=69.9u
 meas tran rise_last when rise_error=0.001 cross=last from=70u  to=99.9u
 meas tran fall_last when fall_error=0.001 cross=last from=100u to=129.9u
@@ -198,9 +195,6 @@ meas tran fall_last when fall_error=0.001 cross=last from=100u to=129.9u
 let last = pb_last
 if nb_last > last
   let last = nb_last
-end
-if ramp_last > last
-  let last = ramp_last
 end
 if cmp_last > last
   let last = cmp_last

@@ -2,7 +2,7 @@
 * kf_dac.spice  6-bit PTAT bias DAC and bias lines
 * ---------------------------------------------------------------------------
 
-.subckt kf_dac vdd vss en init reg_en iptat c5 c4 c3 c2 c1 c0 pb nb iramp icmp
+.subckt kf_dac vdd vss en init reg_en iptat c5 c4 c3 c2 c1 c0 pb nb icmp
 
 * ---------------------------------------------------------------------------
 * Reference and unit cells
@@ -203,7 +203,6 @@ xnand_off_c5_nb  nand_off_c5_mid  en           vss              vss  sky130_fd_p
 * ---------------------------------------------------------------------------
 xsum             sum              sum          vss              vss  sky130_fd_pr__nfet_01v8      w=2     l=8    as=0.58   ad=0.58   ps=4.58   pd=4.58   $ nb consumer geometry, light node for fast code steps
 xsum_off         sum              en_b         vss              vss  sky130_fd_pr__nfet_01v8      w=0.42  l=0.5  as=0.122  ad=0.122  ps=1.42   pd=1.42   $ clear when en is low
-xramp            iramp            sum          vss              vss  sky130_fd_pr__nfet_01v8      w=2     l=8    as=0.58   ad=0.58   ps=4.58   pd=4.58   $ copy of sum diode
 xcmp             icmp             sum          vss              vss  sky130_fd_pr__nfet_01v8      w=2     l=8    as=0.58   ad=0.58   ps=4.58   pd=4.58   $ copy of sum diode
 xpb_feed         pb_drain         sum          vss              vss  sky130_fd_pr__nfet_01v8      w=2     l=8    as=0.58   ad=0.58   ps=4.58   pd=4.58   $ copy of sum diode
 
@@ -220,14 +219,14 @@ xpb_feed         pb_drain         sum          vss              vss  sky130_fd_p
 xpb              pb_drain         pb           vdd              vdd  sky130_fd_pr__pfet_01v8      w=16    l=4    as=4.64   ad=4.64   ps=32.6   pd=32.6   $ consumer geometry
 xpb_close_n      pb_drain         reg_off      pb               vss  sky130_fd_pr__nfet_01v8      w=1     l=0.5  as=0.29   ad=0.29   ps=2.58   pd=2.58   $ diode switch, closed after calibration
 xpb_close_p      pb_drain         reg_en       pb               vdd  sky130_fd_pr__pfet_01v8      w=1     l=0.5  as=0.29   ad=0.29   ps=2.58   pd=2.58   $ diode switch, closed after calibration
-xpb_comp         pb_drain         vdd                                sky130_fd_pr__cap_mim_m3_1   w=12    l=12                                           $ 0.29 pF with the amplifier's input, crossover a third of its pole on pb
+xpb_comp         pb_drain         vdd                                sky130_fd_pr__cap_mim_m3_1   w=18    l=18                                           $ 0.65 pF, damps the pb loop (step error 0.05 LSB at ss_cold)
 xpb_off          pb               en           vdd              vdd  sky130_fd_pr__pfet_01v8      w=0.42  l=0.5  as=0.122  ad=0.122  ps=1.42   pd=1.42   $ park at vdd when en is low
 
 * pb amplifier, unity gain from pb_drain to pb
 * The lvt nfet pair keeps its tail in saturation with pb at 0.6 V (ss_cold).
 * Its tail follows the sum current, so the amplifier's bandwidth keeps its
 * ratio to the diode's over the whole code range.
-xamp_tail        amp_tail         amp_bias     vss              vss  sky130_fd_pr__nfet_01v8      w=35    l=1    as=10.2   ad=10.2   ps=71     pd=71     $ about 140 sum currents, short for a light sum node
+xamp_tail        amp_tail         amp_bias     vss              vss  sky130_fd_pr__nfet_01v8      w=50    l=1    as=14.5   ad=14.5   ps=101    pd=101    $ about 200 sum currents, short for a light sum node
 xamp_bias_n      amp_bias         reg_en       sum              vss  sky130_fd_pr__nfet_01v8      w=1     l=0.5  as=0.29   ad=0.29   ps=2.58   pd=2.58   $ transmission gate, switches the tail at its gate
 xamp_bias_p      amp_bias         reg_off      sum              vdd  sky130_fd_pr__pfet_01v8      w=1     l=0.5  as=0.29   ad=0.29   ps=2.58   pd=2.58   $ transmission gate, switches the tail at its gate
 xamp_bias_off    amp_bias         reg_off      vss              vss  sky130_fd_pr__nfet_01v8      w=0.42  l=0.5  as=0.122  ad=0.122  ps=1.42   pd=1.42   $ tail off after calibration

@@ -2,7 +2,7 @@
 * kf_replica.spice  calibration ramp and threshold reference
 * ---------------------------------------------------------------------------
 
-.subckt kf_replica vdd vss pb cal_en init ramp_rst ramp_short ramp_settle iramp ramp vhi
+.subckt kf_replica vdd vss pb cal_en init ramp_rst ramp_short ramp_settle ramp vhi
 
 * ---------------------------------------------------------------------------
 * Control logic
@@ -76,37 +76,59 @@ xnboff  nbias     cal_off   vss       vss       sky130_fd_pr__nfet_01v8     w=0.
 xnfol   nfollow   nfollow   vss       vss       sky130_fd_pr__nfet_01v8     w=1     l=4     as=0.29  ad=0.29  ps=2.58 pd=2.58  $ small sink gates for a fast start
 xnfoff  nfollow   cal_off   vss       vss       sky130_fd_pr__nfet_01v8     w=0.42  l=2     as=0.122 ad=0.122 ps=1.42 pd=1.42  $ parks the line, long against leakage
 
-* cascode gate of the follower sink, about 0.12 V above its VGS
-xvcas   vcas      vcas      vss       vss       sky130_fd_pr__nfet_01v8     w=1.5   l=20    as=0.435 ad=0.435 ps=3.58 pd=3.58  $ 1/640 of the cascode aspect at I_f
+* cascode gate of the follower sink
+* Two long diodes in series put the sink's lower device 0.12 to 0.17 V into
+* saturation, so its current moves by under 0.1 % between the low and the
+* high level of the image node. A single diode left it at 0.06 V, and the
+* follower's VGS then differed by 0.1 to 0.15 mV between reset and ramp.
+xvcas   vcas      vcas      vcas_1    vss       sky130_fd_pr__nfet_01v8     w=1     l=20    as=0.29  ad=0.29  ps=2.58 pd=2.58  $ upper half of the diode stack
+xvcas2  vcas_1    vcas      vss       vss       sky130_fd_pr__nfet_01v8     w=1     l=20    as=0.29  ad=0.29  ps=2.58 pd=2.58  $ lower half of the diode stack
 xvcoff  vcas      cal_off   vss       vss       sky130_fd_pr__nfet_01v8     w=0.42  l=2     as=0.122 ad=0.122 ps=1.42 pd=1.42  $ parks the line, long against leakage
 
 * ---------------------------------------------------------------------------
 * Ramp source
 * ---------------------------------------------------------------------------
+* The ramp current is k I_f from two core units on pb, at the drain level of
+* the core's sources, split over seven identical units of the same geometry,
+* six of which feed the ramp, so k = 2 x 6/7 = 12/7. The seventh takes its
+* share to the floor, at nearly the same drain level as the other six. The
+* two units belong in the core's matched array of I_f sources (kf_integ,
+* kf_split, kf_diff), so their mismatch is that of any core unit.
+*
+* k = ln 64 / (w0 (16 us - t_d)) x (1 + C_x/C) / (1 + s/2)
+*   w0 = 2 pi 25 kHz and t_d = 0.27 us (comp_delay bench) give 1.684.
+*   C_x/C = 1.7 % at tt: the ramp node's load beyond the capacitor and the
+*   matched load (comparator input, switches), which slows the ramp.
+*   s/2 = 0.56 %: the search keeps the largest code not yet crossed, so it
+*   lands half a DAC step (1.1 %) low on average. A k lower by half a step
+*   moves the crossing up by as much and centres the result.
+* This gives 1.703; 12/7 = 1.714 is the nearest small ratio (cutoff -0.7 %).
+* Other ratios of the same units: 2 x 11/13 = 1.692, 2 x 17/20 = 1.700.
+* A new t_d or comparator input changes k through the split count only.
 
-* iramp switch and power-down
-xrefsw  ref       cal_en    iramp     vss       sky130_fd_pr__nfet_01v8     w=1     l=0.5   as=0.29  ad=0.29  ps=2.58 pd=2.58  $ passes I_f with 0.1 V drop
-xrefoff ref       cal_en    vdd       vdd       sky130_fd_pr__pfet_01v8     w=1     l=1     as=0.29  ad=0.29  ps=2.58 pd=2.58  $ parks the line, long against leakage
+* two core units
+xrmpu1  ramp_mid  pb        vdd       vdd       sky130_fd_pr__pfet_01v8     w=16    l=4     as=4.64  ad=4.64  ps=32.6 pd=32.6  $ core unit
+xrmpu2  ramp_mid  pb        vdd       vdd       sky130_fd_pr__pfet_01v8     w=16    l=4     as=4.64  ad=4.64  ps=32.6 pd=32.6  $ core unit
 
-* diode, three self-cascoded units of I_f/3
-xref1a  ref_1     ref       vdd       vdd       sky130_fd_pr__pfet_01v8     w=0.5   l=6     as=0.145 ad=0.145 ps=1.58 pd=1.58  $ 3 um^2, a light line that follows a code step
-xref1b  ref       ref       ref_1     vdd       sky130_fd_pr__pfet_01v8     w=2     l=1     as=0.58  ad=0.58  ps=4.58 pd=4.58  $ cascode half, 24x the aspect
-xref2a  ref_2     ref       vdd       vdd       sky130_fd_pr__pfet_01v8     w=0.5   l=6     as=0.145 ad=0.145 ps=1.58 pd=1.58  $ 3 um^2, a light line that follows a code step
-xref2b  ref       ref       ref_2     vdd       sky130_fd_pr__pfet_01v8     w=2     l=1     as=0.58  ad=0.58  ps=4.58 pd=4.58  $ cascode half, 24x the aspect
-xref3a  ref_3     ref       vdd       vdd       sky130_fd_pr__pfet_01v8     w=0.5   l=6     as=0.145 ad=0.145 ps=1.58 pd=1.58  $ 3 um^2, a light line that follows a code step
-xref3b  ref       ref       ref_3     vdd       sky130_fd_pr__pfet_01v8     w=2     l=1     as=0.58  ad=0.58  ps=4.58 pd=4.58  $ cascode half, 24x the aspect
+* splitter, six units to the ramp and one to the floor
+* The splitters share one n-well tied to their common source, so their gate
+* line follows a code step fast and they carry no body effect.
+xsplit1 source    vsplit    ramp_mid  ramp_mid  sky130_fd_pr__pfet_01v8     w=16    l=4     as=4.64  ad=4.64  ps=32.6 pd=32.6  $ unit geometry, to the ramp
+xsplit2 source    vsplit    ramp_mid  ramp_mid  sky130_fd_pr__pfet_01v8     w=16    l=4     as=4.64  ad=4.64  ps=32.6 pd=32.6  $ unit geometry, to the ramp
+xsplit3 source    vsplit    ramp_mid  ramp_mid  sky130_fd_pr__pfet_01v8     w=16    l=4     as=4.64  ad=4.64  ps=32.6 pd=32.6  $ unit geometry, to the ramp
+xsplit4 source    vsplit    ramp_mid  ramp_mid  sky130_fd_pr__pfet_01v8     w=16    l=4     as=4.64  ad=4.64  ps=32.6 pd=32.6  $ unit geometry, to the ramp
+xsplit5 source    vsplit    ramp_mid  ramp_mid  sky130_fd_pr__pfet_01v8     w=16    l=4     as=4.64  ad=4.64  ps=32.6 pd=32.6  $ unit geometry, to the ramp
+xsplit6 source    vsplit    ramp_mid  ramp_mid  sky130_fd_pr__pfet_01v8     w=16    l=4     as=4.64  ad=4.64  ps=32.6 pd=32.6  $ unit geometry, to the ramp
+xsplit7 floor     vsplit    ramp_mid  ramp_mid  sky130_fd_pr__pfet_01v8     w=16    l=4     as=4.64  ad=4.64  ps=32.6 pd=32.6  $ unit geometry, to the floor
 
-* ramp source, five units for k = 5/3
-xrmp1a  rmp_1     ref       vdd       vdd       sky130_fd_pr__pfet_01v8     w=0.5   l=6     as=0.145 ad=0.145 ps=1.58 pd=1.58  $ unit of the ramp mirror
-xrmp1b  source    ref       rmp_1     vdd       sky130_fd_pr__pfet_01v8     w=2     l=1     as=0.58  ad=0.58  ps=4.58 pd=4.58  $ cascode half
-xrmp2a  rmp_2     ref       vdd       vdd       sky130_fd_pr__pfet_01v8     w=0.5   l=6     as=0.145 ad=0.145 ps=1.58 pd=1.58  $ unit of the ramp mirror
-xrmp2b  source    ref       rmp_2     vdd       sky130_fd_pr__pfet_01v8     w=2     l=1     as=0.58  ad=0.58  ps=4.58 pd=4.58  $ cascode half
-xrmp3a  rmp_3     ref       vdd       vdd       sky130_fd_pr__pfet_01v8     w=0.5   l=6     as=0.145 ad=0.145 ps=1.58 pd=1.58  $ unit of the ramp mirror
-xrmp3b  source    ref       rmp_3     vdd       sky130_fd_pr__pfet_01v8     w=2     l=1     as=0.58  ad=0.58  ps=4.58 pd=4.58  $ cascode half
-xrmp4a  rmp_4     ref       vdd       vdd       sky130_fd_pr__pfet_01v8     w=0.5   l=6     as=0.145 ad=0.145 ps=1.58 pd=1.58  $ unit of the ramp mirror
-xrmp4b  source    ref       rmp_4     vdd       sky130_fd_pr__pfet_01v8     w=2     l=1     as=0.58  ad=0.58  ps=4.58 pd=4.58  $ cascode half
-xrmp5a  rmp_5     ref       vdd       vdd       sky130_fd_pr__pfet_01v8     w=0.5   l=6     as=0.145 ad=0.145 ps=1.58 pd=1.58  $ unit of the ramp mirror
-xrmp5b  source    ref       rmp_5     vdd       sky130_fd_pr__pfet_01v8     w=2     l=1     as=0.58  ad=0.58  ps=4.58 pd=4.58  $ cascode half
+* splitter gate, a follower of pb, which holds ramp_mid 0.56 to 0.62 V
+* below vdd, inside the core sources' drain range, and follows pb through a
+* code step. At ss_cold its sink runs out of headroom and the gate sits near
+* 0.06 V, which still leaves the two units saturated. The follower sits in
+* deep n-well with body tied to source.
+xvsfol  vdd       pb        vsplit    vsplit    sky130_fd_pr__nfet_01v8     w=8     l=1     as=2.32  ad=2.32  ps=16.6 pd=16.6  $ 4 I_f, low impedance for the splitter gates
+xvssnk  vsplit    nbias     vss       vss       sky130_fd_pr__nfet_01v8     w=4     l=4     as=1.16  ad=1.16  ps=8.58 pd=8.58  $ 4 I_f from the nbias line, no cascode for headroom at ss_cold
+xvsoff  vsplit    cal_en    vdd       vdd       sky130_fd_pr__pfet_01v8     w=0.42  l=0.5   as=0.122 ad=0.122 ps=1.42 pd=1.42  $ splitter off after calibration
 
 * ramp steering
 * In reset the ramp current goes to the floor, as it does through the
@@ -164,15 +186,17 @@ xhigh   vss       vss       high      high      sky130_fd_pr__pfet_01v8     w=24
 * Both nfets sit in their own p-well in deep n-well with body tied to source.
 xpickl  gate      pick_low  low       vdd       sky130_fd_pr__pfet_01v8_lvt w=1     l=0.5   as=0.29  ad=0.29  ps=2.58 pd=2.58  $ switch, off-leakage below 1 pA
 xpickh  gate      pick_high high      vdd       sky130_fd_pr__pfet_01v8_lvt w=1     l=0.5   as=0.29  ad=0.29  ps=2.58 pd=2.58  $ switch, off-leakage below 1 pA
-xfollow boot      gate      image     image     sky130_fd_pr__nfet_01v8     w=64    l=2     as=18.6  ad=18.6  ps=129  pd=129   $ weak inversion at 24 I_f for gm
-xboot   vdd       gate      boot      boot      sky130_fd_pr__nfet_01v8_lvt w=64    l=1     as=18.6  ad=18.6  ps=129  pd=129   $ holds the follower VDS fixed
+xfollow boot      gate      image     image     sky130_fd_pr__nfet_01v8     w=32    l=1     as=9.28  ad=9.28  ps=64.6 pd=64.6  $ near weak inversion at about 30 I_f, small gate against the kick at each reset edge
+xboot   vdd       gate      boot      boot      sky130_fd_pr__nfet_01v8_lvt w=16    l=0.5   as=4.64  ad=4.64  ps=32.6 pd=32.6  $ holds the follower VDS fixed, small overlap onto the low node
 
-* follower sink, 24 I_f
-* The comparator's input pushes its displacement current into vhi while the
-* ramp runs, so the follower carries 24 I_f to keep the resulting VGS shift
-* near 0.1 mV. The sink is short and narrow so that its line comes up fast.
+* follower sink, 24 units of the nfollow line, about 33 I_f at tt (the
+* one-micron diode of the line sits in a narrower model bin)
+* The comparator's input pushes about 11 nA of displacement current into
+* vhi while the ramp runs, so the follower carries a large current to keep
+* the resulting VGS shift near 0.05 mV. The sink is short and narrow so
+* that its line comes up fast.
 xsink   image     vcas      sink_1    vss       sky130_fd_pr__nfet_01v8     w=24    l=1     as=6.96  ad=6.96  ps=48.6 pd=48.6  $ cascode
-xsinkc  sink_1    nfollow   vss       vss       sky130_fd_pr__nfet_01v8     w=24    l=4     as=6.96  ad=6.96  ps=48.6 pd=48.6  $ 24 I_f from the nfollow line
+xsinkc  sink_1    nfollow   vss       vss       sky130_fd_pr__nfet_01v8     w=24    l=4     as=6.96  ad=6.96  ps=48.6 pd=48.6  $ 24 units of the nfollow line
 
 * vhi switches, shared follower while the ramp runs, coarse copy in reset
 xvhin   vhi       connect   image     vss       sky130_fd_pr__nfet_01v8     w=0.42  l=0.5   as=0.122 ad=0.122 ps=1.42 pd=1.42  $ small, 0.5 um long against off leakage
@@ -180,10 +204,15 @@ xvhip   vhi       connect_n image     vdd       sky130_fd_pr__pfet_01v8_lvt w=0.
 xvhcn   vhi       connect_n near_high vss       sky130_fd_pr__nfet_01v8     w=0.42  l=0.5   as=0.122 ad=0.122 ps=1.42 pd=1.42  $ small, 0.5 um long against off leakage
 xvhcp   vhi       connect   near_high vdd       sky130_fd_pr__pfet_01v8_lvt w=0.42  l=0.5   as=0.122 ad=0.122 ps=1.42 pd=1.42  $ small, 0.5 um long against off leakage
 
-* coarse copy of vhi, 4 I_f at the follower density
-xhfol   vdd       high      near_high near_high sky130_fd_pr__nfet_01v8     w=11    l=2     as=3.19  ad=3.19  ps=22.6 pd=22.6  $ a third of the follower at 4 I_f
-xhsink  near_high nbias     hsink_1   vss       sky130_fd_pr__nfet_01v8     w=8     l=0.5   as=2.32  ad=2.32  ps=16.6 pd=16.6  $ cascode half
-xhsinkc hsink_1   nbias     vss       vss       sky130_fd_pr__nfet_01v8     w=4     l=4     as=1.16  ad=1.16  ps=8.58 pd=8.58  $ 4 I_f from the nbias line
+* copy of vhi for the reset, a quarter of the follower and its sink
+* It sits within 0.1 to 0.2 mV of the follower on the high node, so vhi
+* hardly steps when it is handed back at release. A plain follower at a
+* lower density left a 16 mV step there, which the comparator's input pair
+* passes onto the ramp.
+xhboot  vdd       high      hboot     hboot     sky130_fd_pr__nfet_01v8_lvt w=4     l=0.5   as=1.16  ad=1.16  ps=8.58 pd=8.58  $ quarter of the follower's boot
+xhfol   hboot     high      near_high near_high sky130_fd_pr__nfet_01v8     w=8     l=1     as=2.32  ad=2.32  ps=16.6 pd=16.6  $ quarter of the follower
+xhsink  near_high vcas      hsink_1   vss       sky130_fd_pr__nfet_01v8     w=6     l=1     as=1.74  ad=1.74  ps=12.6 pd=12.6  $ quarter of the follower sink's cascode
+xhsinkc hsink_1   nfollow   vss       vss       sky130_fd_pr__nfet_01v8     w=6     l=4     as=1.74  ad=1.74  ps=12.6 pd=12.6  $ quarter of the follower sink
 
 * ---------------------------------------------------------------------------
 * Ramp floor
@@ -212,20 +241,29 @@ xcopy7  vss       vss       low_copy  low_copy      sky130_fd_pr__pfet_01v8     
 xcopy8  vss       vss       low_copy  low_copy      sky130_fd_pr__pfet_01v8     w=24    l=4     as=6.96  ad=6.96  ps=48.6 pd=48.6  $ core finger
 
 * floor driver, a flipped voltage follower
-* The follower carries a fixed 24 I_f, so the floor sits at the level of the
-* low node's image whatever current the capacitor and the dump switch put
-* into it, and the shunt sinks that current. It is the shared follower's
-* size, so that the copy and the low node carry the same gate load in reset.
+* The follower carries the shared follower's current (about 33 I_f), so the
+* floor sits at the level of the low node's image whatever current the
+* capacitor and the dump switch put into it, and the shunt sinks that
+* current. It is the shared follower's size, so that the copy and the low
+* node carry the same gate load in reset.
 * The follower sits in deep n-well with body tied to source.
-xflfol  flfold    low_copy  floor     floor     sky130_fd_pr__nfet_01v8     w=64    l=2     as=18.6  ad=18.6  ps=129  pd=129   $ same as the shared follower
+xflfol  flfold    low_copy  floor     floor     sky130_fd_pr__nfet_01v8     w=32    l=1     as=9.28  ad=9.28  ps=64.6 pd=64.6  $ same as the shared follower
 xflsnk  floor     flfold    vss       vss       sky130_fd_pr__nfet_01v8     w=8     l=1     as=2.32  ad=2.32  ps=16.6 pd=16.6  $ shunt
-xflsrc  flfold    flbias    vdd       vdd       sky130_fd_pr__pfet_01v8     w=16    l=1     as=4.64  ad=4.64  ps=32.6 pd=32.6  $ 24 I_f, eight times the mirror input
+xflsrc1 flfold    flbias    vdd       vdd       sky130_fd_pr__pfet_01v8     w=4     l=1     as=1.16  ad=1.16  ps=8.58 pd=8.58  $ mirror unit, four carry the follower current
+xflsrc2 flfold    flbias    vdd       vdd       sky130_fd_pr__pfet_01v8     w=4     l=1     as=1.16  ad=1.16  ps=8.58 pd=8.58  $ mirror unit
+xflsrc3 flfold    flbias    vdd       vdd       sky130_fd_pr__pfet_01v8     w=4     l=1     as=1.16  ad=1.16  ps=8.58 pd=8.58  $ mirror unit
+xflsrc4 flfold    flbias    vdd       vdd       sky130_fd_pr__pfet_01v8     w=4     l=1     as=1.16  ad=1.16  ps=8.58 pd=8.58  $ mirror unit
 xflcomp flfold    vss                           sky130_fd_pr__cap_mim_m3_1  w=10    l=10                                       $ 0.2 pF, damps the loop
 
 * floor driver bias
-xflref  flbias    nbias     flref_on  vss       sky130_fd_pr__nfet_01v8     w=3     l=4     as=0.87  ad=0.87  ps=6.58 pd=6.58  $ 3 I_f from the nbias line
-xflrfsw flref_on  cal_en    vss       vss       sky130_fd_pr__nfet_01v8     w=1     l=0.5   as=0.29  ad=0.29  ps=2.58 pd=2.58  $ enable
-xfldio  flbias    flbias    vdd       vdd       sky130_fd_pr__pfet_01v8     w=2     l=1     as=0.58  ad=0.58  ps=4.58 pd=4.58  $ mirror input
+* The bias is a quarter-size copy of the shared follower's sink on the same
+* nfollow and vcas lines, at the same density, so the two followers carry
+* the same current and the floor sits where the shared follower puts the
+* ramp in the settle phase. The capacitor then takes almost no charge when
+* the hold switch closes, and the low node is not dragged by the step.
+xflref  flbias    vcas      flref_1   vss       sky130_fd_pr__nfet_01v8     w=6     l=1     as=1.74  ad=1.74  ps=12.6 pd=12.6  $ cascode, a quarter of the follower sink's
+xflrefc flref_1   nfollow   vss       vss       sky130_fd_pr__nfet_01v8     w=6     l=4     as=1.74  ad=1.74  ps=12.6 pd=12.6  $ a quarter of the follower sink, 3 um and narrower land in another bin
+xfldio  flbias    flbias    vdd       vdd       sky130_fd_pr__pfet_01v8     w=4     l=1     as=1.16  ad=1.16  ps=8.58 pd=8.58  $ mirror input, one unit
 xflpark flbias    cal_en    vdd       vdd       sky130_fd_pr__pfet_01v8     w=0.42  l=0.5   as=0.122 ad=0.122 ps=1.42 pd=1.42  $ off after calibration
 
 * short across the ramp capacitor, so a reset moves no charge through it
@@ -236,10 +274,18 @@ xshortp ramp      short_n   floor     vdd       sky130_fd_pr__pfet_01v8_lvt w=1 
 * Ramp node
 * ---------------------------------------------------------------------------
 
-xrampc  ramp      floor                         sky130_fd_pr__cap_mim_m3_1  w=69.96 l=69.96                                    $ 9.83 pF, 1.7 % under the core capacitor for the core's own parasitics
+xrampc  ramp      floor                         sky130_fd_pr__cap_mim_m3_1  w=70.56 l=70.56                                    $ 10 pF, the core capacitor
 
 * The core state nodes carry about 0.45 pF of exponential-device gate
-* capacitance besides 10 pF, so an equal pfet_01v8 gate load is placed here.
+* capacitance besides 10 pF, so an equal pfet_01v8 gate load is placed here
+* (0.33 to 0.35 pF at tt over the ramp span; to be matched again to the
+* extracted state node). Everything else on the ramp node is C_x, 0.1 to
+* 0.6 pF over the corners and the ramp span:
+*   comparator input, a 320 um^2 lvt pfet whose tail follows the ramp
+*   hold switch (nfet 1 um, lvt pfet 1 um), short switch (the same)
+*   steering switch drain (lvt pfet 0.42 um) and both release dummies
+*   overshoot clamp (lvt pfet 1 um, source and well on the ramp)
+*   the capacitor's top-plate wiring.
 xload1  vdd       ramp      vdd       vdd       sky130_fd_pr__pfet_01v8     w=6     l=4     as=1.74  ad=1.74  ps=12.6 pd=12.6  $ half of the matched load
 xload2  vdd       ramp      vdd       vdd       sky130_fd_pr__pfet_01v8     w=6     l=4     as=1.74  ad=1.74  ps=12.6 pd=12.6  $ half of the matched load
 
@@ -250,7 +296,7 @@ xholdsp ramp      hold_n    image     vdd       sky130_fd_pr__pfet_01v8_lvt w=1 
 * release charge compensation
 * The dummies are driven by run, which rises as the ramp switches let go,
 * and cancel most of the charge they put on the ramp at release.
-xdummyn ramp      run       ramp      vss       sky130_fd_pr__nfet_01v8     w=1     l=0.5   as=0.29  ad=0.29  ps=2.58 pd=2.58  $ cancels the hold nfet
+xdummyn ramp      run       ramp      vss       sky130_fd_pr__nfet_01v8     w=0.5   l=0.5   as=0.145 ad=0.145 ps=1.58 pd=1.58  $ half the hold nfet, which leaves half its channel on the ramp
 xdummyp ramp      run       ramp      vdd       sky130_fd_pr__pfet_01v8_lvt w=0.42  l=0.5   as=0.122 ad=0.122 ps=1.42 pd=1.42  $ cancels the steering pfet
 
 * overshoot clamp

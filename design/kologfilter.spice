@@ -10,7 +10,7 @@
 * ---------------------------------------------------------------------------
 * Bias
 * ---------------------------------------------------------------------------
-xdac   vdd vss en init reg_en iptat c5 c4 c3 c2 c1 c0 pb nb iramp icmp  kf_dac
+xdac   vdd vss en init reg_en iptat c5 c4 c3 c2 c1 c0 pb nb icmp        kf_dac
 
 * ---------------------------------------------------------------------------
 * Filter core
@@ -22,7 +22,7 @@ xdiff  vdd vss pb nb a1l a1r outp outn                           kf_diff
 * ---------------------------------------------------------------------------
 * Calibration replica
 * ---------------------------------------------------------------------------
-xrep   vdd vss pb cal_en init ramp_rst ramp_short ramp_settle iramp ramp vhi
+xrep   vdd vss pb cal_en init ramp_rst ramp_short ramp_settle ramp vhi
 +      kf_replica
 xcomp  vdd vss cal_en ramp vhi icmp cmp                          kf_comp
 
@@ -38,7 +38,6 @@ xwal   a1l   vss  sky130_fd_pr__cap_mim_m3_1  w=3.5 l=3.5     $ 30 fF
 xwar   a1r   vss  sky130_fd_pr__cap_mim_m3_1  w=3.5 l=3.5     $ 30 fF
 xwop   outp  vss  sky130_fd_pr__cap_mim_m3_1  w=4   l=4       $ 40 fF
 xwon   outn  vss  sky130_fd_pr__cap_mim_m3_1  w=4   l=4       $ 40 fF
-xwrr   iramp vss  sky130_fd_pr__cap_mim_m3_1  w=3.5 l=3.5     $ 30 fF
 xwcm   icmp  vss  sky130_fd_pr__cap_mim_m3_1  w=3.5 l=3.5     $ 30 fF
 
 .ends kologfilter
