@@ -89,11 +89,12 @@ xvcoff  vcas      cal_off   vss       vss       sky130_fd_pr__nfet_01v8     w=0.
 * Ramp source
 * ---------------------------------------------------------------------------
 * The ramp current is k I_f from two core units on pb, at the drain level of
-* the core's sources, split over seven identical units of the same geometry,
-* six of which feed the ramp, so k = 2 x 6/7 = 12/7. The seventh takes its
-* share to the floor, at nearly the same drain level as the other six. The
-* two units belong in the core's matched array of I_f sources (kf_integ,
-* kf_split, kf_diff), so their mismatch is that of any core unit.
+* the core's sources, split over thirteen identical units of the same
+* geometry, eleven of which feed the ramp, so k = 2 x 11/13 = 22/13. The
+* other two take their share to the floor, at nearly the same drain level
+* as the eleven. The two units belong in the core's matched array of I_f
+* sources (kf_integ, kf_split, kf_diff), so their mismatch is that of any
+* core unit.
 *
 * k = ln 64 / (w0 (16 us - t_d)) x (1 + C_x/C) / (1 + s/2)
 *   w0 = 2 pi 25 kHz and t_d = 0.27 us (comp_delay bench) give 1.684.
@@ -102,33 +103,44 @@ xvcoff  vcas      cal_off   vss       vss       sky130_fd_pr__nfet_01v8     w=0.
 *   s/2 = 0.56 %: the search keeps the largest code not yet crossed, so it
 *   lands half a DAC step (1.1 %) low on average. A k lower by half a step
 *   moves the crossing up by as much and centres the result.
-* This gives 1.703; 12/7 = 1.714 is the nearest small ratio (cutoff -0.7 %).
-* Other ratios of the same units: 2 x 11/13 = 1.692, 2 x 17/20 = 1.700.
+* This gives 1.703. 22/13 = 1.692 and 12/7 = 1.714 are equally near; 22/13
+* (cutoff +0.6 %) is taken because the calibrated cutoffs sit low at tt and
+* ss_cold. 2 x 17/20 = 1.700 is nearer at 20 units.
 * A new t_d or comparator input changes k through the split count only.
 
 * two core units
 xrmpu1  ramp_mid  pb        vdd       vdd       sky130_fd_pr__pfet_01v8     w=16    l=4     as=4.64  ad=4.64  ps=32.6 pd=32.6  $ core unit
 xrmpu2  ramp_mid  pb        vdd       vdd       sky130_fd_pr__pfet_01v8     w=16    l=4     as=4.64  ad=4.64  ps=32.6 pd=32.6  $ core unit
 
-* splitter, six units to the ramp and one to the floor
+* splitter, eleven units to the ramp and two to the floor
 * The splitters share one n-well tied to their common source, so their gate
 * line follows a code step fast and they carry no body effect.
-xsplit1 source    vsplit    ramp_mid  ramp_mid  sky130_fd_pr__pfet_01v8     w=16    l=4     as=4.64  ad=4.64  ps=32.6 pd=32.6  $ unit geometry, to the ramp
-xsplit2 source    vsplit    ramp_mid  ramp_mid  sky130_fd_pr__pfet_01v8     w=16    l=4     as=4.64  ad=4.64  ps=32.6 pd=32.6  $ unit geometry, to the ramp
-xsplit3 source    vsplit    ramp_mid  ramp_mid  sky130_fd_pr__pfet_01v8     w=16    l=4     as=4.64  ad=4.64  ps=32.6 pd=32.6  $ unit geometry, to the ramp
-xsplit4 source    vsplit    ramp_mid  ramp_mid  sky130_fd_pr__pfet_01v8     w=16    l=4     as=4.64  ad=4.64  ps=32.6 pd=32.6  $ unit geometry, to the ramp
-xsplit5 source    vsplit    ramp_mid  ramp_mid  sky130_fd_pr__pfet_01v8     w=16    l=4     as=4.64  ad=4.64  ps=32.6 pd=32.6  $ unit geometry, to the ramp
-xsplit6 source    vsplit    ramp_mid  ramp_mid  sky130_fd_pr__pfet_01v8     w=16    l=4     as=4.64  ad=4.64  ps=32.6 pd=32.6  $ unit geometry, to the ramp
-xsplit7 floor     vsplit    ramp_mid  ramp_mid  sky130_fd_pr__pfet_01v8     w=16    l=4     as=4.64  ad=4.64  ps=32.6 pd=32.6  $ unit geometry, to the floor
+xsplit1  source    vsplit    ramp_mid  ramp_mid  sky130_fd_pr__pfet_01v8     w=16    l=4     as=4.64  ad=4.64  ps=32.6 pd=32.6  $ unit geometry, to the ramp
+xsplit2  source    vsplit    ramp_mid  ramp_mid  sky130_fd_pr__pfet_01v8     w=16    l=4     as=4.64  ad=4.64  ps=32.6 pd=32.6  $ unit geometry, to the ramp
+xsplit3  source    vsplit    ramp_mid  ramp_mid  sky130_fd_pr__pfet_01v8     w=16    l=4     as=4.64  ad=4.64  ps=32.6 pd=32.6  $ unit geometry, to the ramp
+xsplit4  source    vsplit    ramp_mid  ramp_mid  sky130_fd_pr__pfet_01v8     w=16    l=4     as=4.64  ad=4.64  ps=32.6 pd=32.6  $ unit geometry, to the ramp
+xsplit5  source    vsplit    ramp_mid  ramp_mid  sky130_fd_pr__pfet_01v8     w=16    l=4     as=4.64  ad=4.64  ps=32.6 pd=32.6  $ unit geometry, to the ramp
+xsplit6  source    vsplit    ramp_mid  ramp_mid  sky130_fd_pr__pfet_01v8     w=16    l=4     as=4.64  ad=4.64  ps=32.6 pd=32.6  $ unit geometry, to the ramp
+xsplit7  source    vsplit    ramp_mid  ramp_mid  sky130_fd_pr__pfet_01v8     w=16    l=4     as=4.64  ad=4.64  ps=32.6 pd=32.6  $ unit geometry, to the ramp
+xsplit8  source    vsplit    ramp_mid  ramp_mid  sky130_fd_pr__pfet_01v8     w=16    l=4     as=4.64  ad=4.64  ps=32.6 pd=32.6  $ unit geometry, to the ramp
+xsplit9  source    vsplit    ramp_mid  ramp_mid  sky130_fd_pr__pfet_01v8     w=16    l=4     as=4.64  ad=4.64  ps=32.6 pd=32.6  $ unit geometry, to the ramp
+xsplit10 source    vsplit    ramp_mid  ramp_mid  sky130_fd_pr__pfet_01v8     w=16    l=4     as=4.64  ad=4.64  ps=32.6 pd=32.6  $ unit geometry, to the ramp
+xsplit11 source    vsplit    ramp_mid  ramp_mid  sky130_fd_pr__pfet_01v8     w=16    l=4     as=4.64  ad=4.64  ps=32.6 pd=32.6  $ unit geometry, to the ramp
+xsplit12 floor     vsplit    ramp_mid  ramp_mid  sky130_fd_pr__pfet_01v8     w=16    l=4     as=4.64  ad=4.64  ps=32.6 pd=32.6  $ unit geometry, to the floor
+xsplit13 floor     vsplit    ramp_mid  ramp_mid  sky130_fd_pr__pfet_01v8     w=16    l=4     as=4.64  ad=4.64  ps=32.6 pd=32.6  $ unit geometry, to the floor
 
 * splitter gate, a follower of pb, which holds ramp_mid 0.56 to 0.62 V
 * below vdd, inside the core sources' drain range, and follows pb through a
 * code step. At ss_cold its sink runs out of headroom and the gate sits near
 * 0.06 V, which still leaves the two units saturated. The follower sits in
-* deep n-well with body tied to source.
+* deep n-well with body tied to source. The line carries 7 pF of splitter
+* gates, which the follower alone would take about 25 us to pull down from
+* vdd at the start, so it is held at ground while init is high and the
+* follower lifts it to its level within a few microseconds after.
 xvsfol  vdd       pb        vsplit    vsplit    sky130_fd_pr__nfet_01v8     w=8     l=1     as=2.32  ad=2.32  ps=16.6 pd=16.6  $ 4 I_f, low impedance for the splitter gates
 xvssnk  vsplit    nbias     vss       vss       sky130_fd_pr__nfet_01v8     w=4     l=4     as=1.16  ad=1.16  ps=8.58 pd=8.58  $ 4 I_f from the nbias line, no cascode for headroom at ss_cold
 xvsoff  vsplit    cal_en    vdd       vdd       sky130_fd_pr__pfet_01v8     w=0.42  l=0.5   as=0.122 ad=0.122 ps=1.42 pd=1.42  $ splitter off after calibration
+xvsinit vsplit    init      vss       vss       sky130_fd_pr__nfet_01v8     w=1     l=0.5   as=0.29  ad=0.29  ps=2.58 pd=2.58  $ start helper, pulls the gate line down while init is high
 
 * ramp steering
 * In reset the ramp current goes to the floor, as it does through the
