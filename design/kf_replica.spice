@@ -89,23 +89,21 @@ xvcoff  vcas      cal_off   vss       vss       sky130_fd_pr__nfet_01v8     w=0.
 * Ramp source
 * ---------------------------------------------------------------------------
 * The ramp current is k I_f from two core units on pb, at the drain level of
-* the core's sources, split over thirteen identical units of the same
-* geometry, eleven of which feed the ramp, so k = 2 x 11/13 = 22/13. The
-* other two take their share to the floor, at nearly the same drain level
-* as the eleven. The two units belong in the core's matched array of I_f
+* the core's sources, split over sixteen identical units of the same
+* geometry, thirteen of which feed the ramp, so k = 2 x 13/16 = 13/8. The
+* other three take their share to the floor, at nearly the same drain level
+* as the thirteen. The two units belong in the core's matched array of I_f
 * sources (kf_integ, kf_split, kf_diff), so their mismatch is that of any
 * core unit.
 *
-* k = ln 64 / (w0 (16 us - t_d)) x (1 + C_x/C) / (1 + s/2)
+* k = ln 64 / (w0 (16 us - t_d)) x (1 + C_x/C) / (1 + s/2) / (1 + p)
 *   w0 = 2 pi 25 kHz and t_d = 0.27 us (comp_delay bench) give 1.684.
 *   C_x/C = 1.7 % at tt: the ramp node's load beyond the capacitor and the
-*   matched load (comparator input, switches), which slows the ramp.
+*   matched load (switches), which slows the ramp.
 *   s/2 = 0.56 %: the search keeps the largest code not yet crossed, so it
-*   lands half a DAC step (1.1 %) low on average. A k lower by half a step
-*   moves the crossing up by as much and centres the result.
-* This gives 1.703. 22/13 = 1.692 and 12/7 = 1.714 are equally near; 22/13
-* (cutoff +0.6 %) is taken because the calibrated cutoffs sit low at tt and
-* ss_cold. 2 x 17/20 = 1.700 is nearer at 20 units.
+*   lands half a DAC step (1.1 %) low on average.
+*   p, about 5 %: the extracted core's level copies lower its cutoff
+*   at a given I_f, and the replica does not see them.
 * A new t_d or comparator input changes k through the split count only.
 
 * two core units
