@@ -26,19 +26,14 @@ xc2r  v2r  vdd  sky130_fd_pr__cap_mim_m3_1  w=70.56 l=70.56      $ 10 pF
 * ---------------------------------------------------------------------------
 * Node 1L
 * ---------------------------------------------------------------------------
-xs1l1  v1l  pb   vdd  vdd  sky130_fd_pr__pfet_01v8  w=16 l=4    as=4.64 ad=4.64 ps=32.6 pd=32.6  $ I_f for g copy
-xs1l2  v1l  pb   vdd  vdd  sky130_fd_pr__pfet_01v8  w=16 l=4    as=4.64 ad=4.64 ps=32.6 pd=32.6  $ I_f for a copy
-xg1l_a g1l  g1l  v1l  v1l  sky130_fd_pr__pfet_01v8  w=12 l=4    as=3.48 ad=3.48 ps=24.6 pd=24.6  $ exponential unit, 15 nA/sq
-xg1l_b g1l  g1l  v1l  v1l  sky130_fd_pr__pfet_01v8  w=12 l=4    as=3.48 ad=3.48 ps=24.6 pd=24.6  $ second half, drawn as two fingers
-xk1lu  g1l  nb   k1l  vss  sky130_fd_pr__nfet_01v8  w=6  l=1    as=1.74 ad=1.74 ps=12.6 pd=12.6  $ cascode half, 24x the aspect
-xk1l   k1l  nb   vss  vss  sky130_fd_pr__nfet_01v8  w=4  l=16   as=1.16 ad=1.16 ps=8.6  pd=8.6   $ I_f sink, 64 um^2 against flicker
-xa1l1  a1l  a1l  v1l  v1l  sky130_fd_pr__pfet_01v8  w=16 l=0.5  as=4.64 ad=4.64 ps=32.6 pd=32.6   $ five fingers, 0.24 V above g copy at I_f
-xa1l2  a1l  a1l  v1l  v1l  sky130_fd_pr__pfet_01v8  w=16 l=0.5  as=4.64 ad=4.64 ps=32.6 pd=32.6   $ finger
-xa1l3  a1l  a1l  v1l  v1l  sky130_fd_pr__pfet_01v8  w=16 l=0.5  as=4.64 ad=4.64 ps=32.6 pd=32.6   $ finger
-xa1l4  a1l  a1l  v1l  v1l  sky130_fd_pr__pfet_01v8  w=16 l=0.5  as=4.64 ad=4.64 ps=32.6 pd=32.6   $ finger
-xa1l5  a1l  a1l  v1l  v1l  sky130_fd_pr__pfet_01v8  w=16 l=0.5  as=4.64 ad=4.64 ps=32.6 pd=32.6   $ finger
-xj1lu  a1l  nb   j1l  vss  sky130_fd_pr__nfet_01v8  w=6  l=1    as=1.74 ad=1.74 ps=12.6 pd=12.6  $ cascode half, 24x the aspect
-xj1l   j1l  nb   vss  vss  sky130_fd_pr__nfet_01v8  w=4  l=16   as=1.16 ad=1.16 ps=8.6  pd=8.6   $ I_f sink, 64 um^2 against flicker
+xs1l1  v1l  pb   vdd  vdd  sky130_fd_pr__pfet_01v8  w=7.63 l=4  as=2.21 ad=2.21 ps=15.9 pd=15.9  $ I_f/2 for g copy
+xs1l2  v1l  pb   vdd  vdd  sky130_fd_pr__pfet_01v8  w=7.63 l=4  as=2.21 ad=2.21 ps=15.9 pd=15.9  $ I_f/2 for a copy
+xg1l_a g1l  g1l  v1l  v1l  sky130_fd_pr__pfet_01v8  w=12 l=4    as=3.48 ad=3.48 ps=24.6 pd=24.6  $ exponential unit at I_f/2, half of the b0 devices
+xk1lu  g1l  nb   k1l  vss  sky130_fd_pr__nfet_01v8  w=3.3 l=1   as=0.96 ad=0.96 ps=7.18 pd=7.18  $ cascode half
+xk1l   k1l  nb   vss  vss  sky130_fd_pr__nfet_01v8  w=2.21 l=16 as=0.64 ad=0.64 ps=5.0  pd=5.0   $ I_f/2 sink
+xa1l   a1l  a1l  v1l  v1l  sky130_fd_pr__pfet_01v8  w=40 l=0.5  as=11.6 ad=11.6 ps=80.6 pd=80.6   $ I_f/2, class-AB level copy
+xj1lu  a1l  nb   j1l  vss  sky130_fd_pr__nfet_01v8  w=3.3 l=1   as=0.96 ad=0.96 ps=7.18 pd=7.18  $ cascode half
+xj1l   j1l  nb   vss  vss  sky130_fd_pr__nfet_01v8  w=2.21 l=16 as=0.64 ad=0.64 ps=5.0  pd=5.0   $ I_f/2 sink
 xe1l_a vss  g2l  v1l  v1l  sky130_fd_pr__pfet_01v8  w=12 l=4    as=3.48 ad=3.48 ps=24.6 pd=24.6  $ I_f x2L/x1L
 xe1l_b vss  g2l  v1l  v1l  sky130_fd_pr__pfet_01v8  w=12 l=4    as=3.48 ad=3.48 ps=24.6 pd=24.6  $ second half, drawn as two fingers
 xb1l_a v1l  a1r  vdd  vdd  sky130_fd_pr__pfet_01v8  w=12 l=4    as=3.48 ad=3.48 ps=24.6 pd=24.6  $ class-AB term x1R
@@ -47,19 +42,14 @@ xb1l_b v1l  a1r  vdd  vdd  sky130_fd_pr__pfet_01v8  w=12 l=4    as=3.48 ad=3.48 
 * ---------------------------------------------------------------------------
 * Node 1R
 * ---------------------------------------------------------------------------
-xs1r1  v1r  pb   vdd  vdd  sky130_fd_pr__pfet_01v8  w=16 l=4    as=4.64 ad=4.64 ps=32.6 pd=32.6  $ I_f for g copy
-xs1r2  v1r  pb   vdd  vdd  sky130_fd_pr__pfet_01v8  w=16 l=4    as=4.64 ad=4.64 ps=32.6 pd=32.6  $ I_f for a copy
-xg1r_a g1r  g1r  v1r  v1r  sky130_fd_pr__pfet_01v8  w=12 l=4    as=3.48 ad=3.48 ps=24.6 pd=24.6  $ exponential unit
-xg1r_b g1r  g1r  v1r  v1r  sky130_fd_pr__pfet_01v8  w=12 l=4    as=3.48 ad=3.48 ps=24.6 pd=24.6  $ second half, drawn as two fingers
-xk1ru  g1r  nb   k1r  vss  sky130_fd_pr__nfet_01v8  w=6  l=1    as=1.74 ad=1.74 ps=12.6 pd=12.6  $ cascode half, 24x the aspect
-xk1r   k1r  nb   vss  vss  sky130_fd_pr__nfet_01v8  w=4  l=16   as=1.16 ad=1.16 ps=8.6  pd=8.6   $ I_f sink, 64 um^2 against flicker
-xa1r1  a1r  a1r  v1r  v1r  sky130_fd_pr__pfet_01v8  w=16 l=0.5  as=4.64 ad=4.64 ps=32.6 pd=32.6   $ class-AB level copy
-xa1r2  a1r  a1r  v1r  v1r  sky130_fd_pr__pfet_01v8  w=16 l=0.5  as=4.64 ad=4.64 ps=32.6 pd=32.6   $ finger
-xa1r3  a1r  a1r  v1r  v1r  sky130_fd_pr__pfet_01v8  w=16 l=0.5  as=4.64 ad=4.64 ps=32.6 pd=32.6   $ finger
-xa1r4  a1r  a1r  v1r  v1r  sky130_fd_pr__pfet_01v8  w=16 l=0.5  as=4.64 ad=4.64 ps=32.6 pd=32.6   $ finger
-xa1r5  a1r  a1r  v1r  v1r  sky130_fd_pr__pfet_01v8  w=16 l=0.5  as=4.64 ad=4.64 ps=32.6 pd=32.6   $ finger
-xj1ru  a1r  nb   j1r  vss  sky130_fd_pr__nfet_01v8  w=6  l=1    as=1.74 ad=1.74 ps=12.6 pd=12.6  $ cascode half, 24x the aspect
-xj1r   j1r  nb   vss  vss  sky130_fd_pr__nfet_01v8  w=4  l=16   as=1.16 ad=1.16 ps=8.6  pd=8.6   $ I_f sink, 64 um^2 against flicker
+xs1r1  v1r  pb   vdd  vdd  sky130_fd_pr__pfet_01v8  w=7.63 l=4  as=2.21 ad=2.21 ps=15.9 pd=15.9  $ I_f/2 for g copy
+xs1r2  v1r  pb   vdd  vdd  sky130_fd_pr__pfet_01v8  w=7.63 l=4  as=2.21 ad=2.21 ps=15.9 pd=15.9  $ I_f/2 for a copy
+xg1r_a g1r  g1r  v1r  v1r  sky130_fd_pr__pfet_01v8  w=12 l=4    as=3.48 ad=3.48 ps=24.6 pd=24.6  $ exponential unit at I_f/2, half of the b0 devices
+xk1ru  g1r  nb   k1r  vss  sky130_fd_pr__nfet_01v8  w=3.3 l=1   as=0.96 ad=0.96 ps=7.18 pd=7.18  $ cascode half
+xk1r   k1r  nb   vss  vss  sky130_fd_pr__nfet_01v8  w=2.21 l=16 as=0.64 ad=0.64 ps=5.0  pd=5.0   $ I_f/2 sink
+xa1r   a1r  a1r  v1r  v1r  sky130_fd_pr__pfet_01v8  w=40 l=0.5  as=11.6 ad=11.6 ps=80.6 pd=80.6   $ I_f/2, class-AB level copy
+xj1ru  a1r  nb   j1r  vss  sky130_fd_pr__nfet_01v8  w=3.3 l=1   as=0.96 ad=0.96 ps=7.18 pd=7.18  $ cascode half
+xj1r   j1r  nb   vss  vss  sky130_fd_pr__nfet_01v8  w=2.21 l=16 as=0.64 ad=0.64 ps=5.0  pd=5.0   $ I_f/2 sink
 xe1r_a vss  g2r  v1r  v1r  sky130_fd_pr__pfet_01v8  w=12 l=4    as=3.48 ad=3.48 ps=24.6 pd=24.6  $ I_f x2R/x1R
 xe1r_b vss  g2r  v1r  v1r  sky130_fd_pr__pfet_01v8  w=12 l=4    as=3.48 ad=3.48 ps=24.6 pd=24.6  $ second half, drawn as two fingers
 xb1r_a v1r  a1l  vdd  vdd  sky130_fd_pr__pfet_01v8  w=12 l=4    as=3.48 ad=3.48 ps=24.6 pd=24.6  $ class-AB term x1L

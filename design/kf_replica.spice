@@ -89,10 +89,10 @@ xvcoff  vcas      cal_off   vss       vss       sky130_fd_pr__nfet_01v8     w=0.
 * Ramp source
 * ---------------------------------------------------------------------------
 * The ramp current is k I_f from two core units on pb, at the drain level of
-* the core's sources, split over sixteen identical units of the same
-* geometry, thirteen of which feed the ramp, so k = 2 x 13/16 = 13/8. The
-* other three take their share to the floor, at nearly the same drain level
-* as the thirteen. The two units belong in the core's matched array of I_f
+* the core's sources, split over 21 identical units of the same
+* geometry, 17 of which feed the ramp, so k = 2 x 17/21 = 34/21. The
+* other four take their share to the floor, at nearly the same drain level
+* as the 17. The two units belong in the core's matched array of I_f
 * sources (kf_integ, kf_split, kf_diff), so their mismatch is that of any
 * core unit.
 *
@@ -110,7 +110,7 @@ xvcoff  vcas      cal_off   vss       vss       sky130_fd_pr__nfet_01v8     w=0.
 xrmpu1  ramp_mid  pb        vdd       vdd       sky130_fd_pr__pfet_01v8     w=16    l=4     as=4.64  ad=4.64  ps=32.6 pd=32.6  $ core unit
 xrmpu2  ramp_mid  pb        vdd       vdd       sky130_fd_pr__pfet_01v8     w=16    l=4     as=4.64  ad=4.64  ps=32.6 pd=32.6  $ core unit
 
-* splitter, thirteen units to the ramp and three to the floor
+* splitter, 17 units to the ramp and four to the floor
 * The splitters share one n-well tied to their common source, so their gate
 * line follows a code step fast and they carry no body effect.
 xsplit1  source    vsplit    ramp_mid  ramp_mid  sky130_fd_pr__pfet_01v8     w=16    l=4     as=4.64  ad=4.64  ps=32.6 pd=32.6  $ unit geometry, to the ramp
@@ -126,9 +126,14 @@ xsplit10 source    vsplit    ramp_mid  ramp_mid  sky130_fd_pr__pfet_01v8     w=1
 xsplit11 source    vsplit    ramp_mid  ramp_mid  sky130_fd_pr__pfet_01v8     w=16    l=4     as=4.64  ad=4.64  ps=32.6 pd=32.6  $ unit geometry, to the ramp
 xsplit12 source    vsplit    ramp_mid  ramp_mid  sky130_fd_pr__pfet_01v8     w=16    l=4     as=4.64  ad=4.64  ps=32.6 pd=32.6  $ unit geometry, to the ramp
 xsplit13 source    vsplit    ramp_mid  ramp_mid  sky130_fd_pr__pfet_01v8     w=16    l=4     as=4.64  ad=4.64  ps=32.6 pd=32.6  $ unit geometry, to the ramp
-xsplit14 floor     vsplit    ramp_mid  ramp_mid  sky130_fd_pr__pfet_01v8     w=16    l=4     as=4.64  ad=4.64  ps=32.6 pd=32.6  $ unit geometry, to the floor
-xsplit15 floor     vsplit    ramp_mid  ramp_mid  sky130_fd_pr__pfet_01v8     w=16    l=4     as=4.64  ad=4.64  ps=32.6 pd=32.6  $ unit geometry, to the floor
-xsplit16 floor     vsplit    ramp_mid  ramp_mid  sky130_fd_pr__pfet_01v8     w=16    l=4     as=4.64  ad=4.64  ps=32.6 pd=32.6  $ unit geometry, to the floor
+xsplit14 source    vsplit    ramp_mid  ramp_mid  sky130_fd_pr__pfet_01v8     w=16    l=4     as=4.64  ad=4.64  ps=32.6 pd=32.6  $ unit geometry, to the ramp
+xsplit15 source    vsplit    ramp_mid  ramp_mid  sky130_fd_pr__pfet_01v8     w=16    l=4     as=4.64  ad=4.64  ps=32.6 pd=32.6  $ unit geometry, to the ramp
+xsplit16 source    vsplit    ramp_mid  ramp_mid  sky130_fd_pr__pfet_01v8     w=16    l=4     as=4.64  ad=4.64  ps=32.6 pd=32.6  $ unit geometry, to the ramp
+xsplit17 source    vsplit    ramp_mid  ramp_mid  sky130_fd_pr__pfet_01v8     w=16    l=4     as=4.64  ad=4.64  ps=32.6 pd=32.6  $ unit geometry, to the ramp
+xsplit18 floor     vsplit    ramp_mid  ramp_mid  sky130_fd_pr__pfet_01v8     w=16    l=4     as=4.64  ad=4.64  ps=32.6 pd=32.6  $ unit geometry, to the floor
+xsplit19 floor     vsplit    ramp_mid  ramp_mid  sky130_fd_pr__pfet_01v8     w=16    l=4     as=4.64  ad=4.64  ps=32.6 pd=32.6  $ unit geometry, to the floor
+xsplit20 floor     vsplit    ramp_mid  ramp_mid  sky130_fd_pr__pfet_01v8     w=16    l=4     as=4.64  ad=4.64  ps=32.6 pd=32.6  $ unit geometry, to the floor
+xsplit21 floor     vsplit    ramp_mid  ramp_mid  sky130_fd_pr__pfet_01v8     w=16    l=4     as=4.64  ad=4.64  ps=32.6 pd=32.6  $ unit geometry, to the floor
 
 * splitter gate, a follower of pb, which holds ramp_mid 0.56 to 0.62 V
 * below vdd, inside the core sources' drain range, and follows pb through a

@@ -9,8 +9,8 @@ source [file join [file dirname [info script]] common.tcl]
 # ---------------------------------------------------------------------------
 # Every W = 24 um exponential or class-AB device is drawn as two halves
 # (_a and _b) in common centroid with its partner of the other half. The
-# level copies of the second states and of the input run at I_f/2, and the
-# input's exponential units are single halves.
+# level copies run at I_f/2 (those of the second states, a copies only),
+# and the g copies of the first states and the input are single halves.
 
 #       name   top   w      l
 set caps {
@@ -22,14 +22,14 @@ set caps {
 
 #        name     model       w      l    nf  d     g     s     b
 set sizes {
-    {xk1lu    nfet_01v8   6      1    1   g1l   nb    k1l   vss}
-    {xk1l     nfet_01v8   4      16   1   k1l   nb    vss   vss}
-    {xk1ru    nfet_01v8   6      1    1   g1r   nb    k1r   vss}
-    {xk1r     nfet_01v8   4      16   1   k1r   nb    vss   vss}
-    {xj1lu    nfet_01v8   6      1    1   a1l   nb    j1l   vss}
-    {xj1l     nfet_01v8   4      16   1   j1l   nb    vss   vss}
-    {xj1ru    nfet_01v8   6      1    1   a1r   nb    j1r   vss}
-    {xj1r     nfet_01v8   4      16   1   j1r   nb    vss   vss}
+    {xk1lu    nfet_01v8   3.3    1    1   g1l   nb    k1l   vss}
+    {xk1l     nfet_01v8   2.21   16   1   k1l   nb    vss   vss}
+    {xk1ru    nfet_01v8   3.3    1    1   g1r   nb    k1r   vss}
+    {xk1r     nfet_01v8   2.21   16   1   k1r   nb    vss   vss}
+    {xj1lu    nfet_01v8   3.3    1    1   a1l   nb    j1l   vss}
+    {xj1l     nfet_01v8   2.21   16   1   j1l   nb    vss   vss}
+    {xj1ru    nfet_01v8   3.3    1    1   a1r   nb    j1r   vss}
+    {xj1r     nfet_01v8   2.21   16   1   j1r   nb    vss   vss}
     {xk2lu    nfet_01v8   6      1    1   g2l   nb    k2l   vss}
     {xk2l     nfet_01v8   4      16   1   k2l   nb    vss   vss}
     {xk2ru    nfet_01v8   6      1    1   g2r   nb    k2r   vss}
@@ -46,10 +46,10 @@ set sizes {
     {xjul     nfet_01v8   2.12   16   1   jul   nb    vss   vss}
     {xjuru    nfet_01v8   3.3    1    1   aur   nb    jur   vss}
     {xjur     nfet_01v8   2.12   16   1   jur   nb    vss   vss}
-    {xs1l1    pfet_01v8   16     4    1   v1l   pb    vdd   vdd}
-    {xs1r1    pfet_01v8   16     4    1   v1r   pb    vdd   vdd}
-    {xs1r2    pfet_01v8   16     4    1   v1r   pb    vdd   vdd}
-    {xs1l2    pfet_01v8   16     4    1   v1l   pb    vdd   vdd}
+    {xs1l1    pfet_01v8   7.63   4    1   v1l   pb    vdd   vdd}
+    {xs1r1    pfet_01v8   7.63   4    1   v1r   pb    vdd   vdd}
+    {xs1r2    pfet_01v8   7.63   4    1   v1r   pb    vdd   vdd}
+    {xs1l2    pfet_01v8   7.63   4    1   v1l   pb    vdd   vdd}
     {xs2l1    pfet_01v8   16     4    1   v2l   pb    vdd   vdd}
     {xs2r1    pfet_01v8   16     4    1   v2r   pb    vdd   vdd}
     {xs2r2    pfet_01v8   7.63   4    1   v2r   pb    vdd   vdd}
@@ -60,8 +60,8 @@ set sizes {
     {xsul2    pfet_01v8   7      4    1   ul    pb    vdd   vdd}
     {xd2l     pfet_01v8   22.63  4    1   v2l   pb    vdd   vdd}
     {xd2r     pfet_01v8   22.63  4    1   v2r   pb    vdd   vdd}
-    {xa1l     pfet_01v8   80     0.5  5   a1l   a1l   v1l   v1l}
-    {xa1r     pfet_01v8   80     0.5  5   a1r   a1r   v1r   v1r}
+    {xa1l     pfet_01v8   40     0.5  1   a1l   a1l   v1l   v1l}
+    {xa1r     pfet_01v8   40     0.5  1   a1r   a1r   v1r   v1r}
     {xa2l     pfet_01v8   40     0.5  1   a2l   a2l   v2l   v2l}
     {xa2r     pfet_01v8   40     0.5  1   a2r   a2r   v2r   v2r}
     {xaul     pfet_01v8   40     0.5  1   aul   aul   ul    ul}
@@ -69,8 +69,6 @@ set sizes {
     {xdum1    pfet_01v8   12     4    1   vdd   vdd   vdd   vdd}
     {xg1l_a   pfet_01v8   12     4    1   g1l   g1l   v1l   v1l}
     {xg1r_a   pfet_01v8   12     4    1   g1r   g1r   v1r   v1r}
-    {xg1r_b   pfet_01v8   12     4    1   g1r   g1r   v1r   v1r}
-    {xg1l_b   pfet_01v8   12     4    1   g1l   g1l   v1l   v1l}
     {xe1l_a   pfet_01v8   12     4    1   vss   g2l   v1l   v1l}
     {xe1r_a   pfet_01v8   12     4    1   vss   g2r   v1r   v1r}
     {xe1r_b   pfet_01v8   12     4    1   vss   g2r   v1r   v1r}
@@ -115,7 +113,7 @@ set rows {
      xj2l xj2lu xj2ru xj2r xkul xkulu xkuru xkur xjul xjulu xjuru xjur xinitn}
     {xs1l1 xs1r1 xs1r2 xs1l2 xs2l1 xs2r1 xs2r2 xs2l2 xsul1 xsur1 xsur2 xsul2
      xd2l xd2r xa1l xa1r xa2l xa2r xaul xaur xinitp xeq1 xeq2}
-    {xdum1 xg1l_a xg1r_a xg1r_b xg1l_b xe1l_a xe1r_a xe1r_b xe1l_b
+    {xdum1 xg1l_a xg1r_a xe1l_a xe1r_a xe1r_b xe1l_b
      xb1l_a xb1r_a xb1r_b xb1l_b xg2l_a xg2r_a xg2r_b xg2l_b
      xf2l_a xf2r_a xf2r_b xf2l_b xu2l_a xu2r_a xu2r_b xu2l_b
      xb2l_a xb2r_a xb2r_b xb2l_b xgul_a xgur_a
