@@ -220,7 +220,7 @@ xpb_feed         pb_drain         sum          vss              vss  sky130_fd_p
 xpb              pb_drain         pb           vdd              vdd  sky130_fd_pr__pfet_01v8      w=16    l=4    as=4.64   ad=4.64   ps=32.6   pd=32.6   $ consumer geometry
 xpb_close_n      pb_drain         reg_off      pb               vss  sky130_fd_pr__nfet_01v8      w=1     l=0.5  as=0.29   ad=0.29   ps=2.58   pd=2.58   $ diode switch, closed after calibration
 xpb_close_p      pb_drain         reg_en       pb               vdd  sky130_fd_pr__pfet_01v8      w=1     l=0.5  as=0.29   ad=0.29   ps=2.58   pd=2.58   $ diode switch, closed after calibration
-xpb_comp         pb_drain         vdd                                sky130_fd_pr__cap_mim_m3_1   w=12    l=12                                           $ 0.29 pF with the amplifier's input, crossover a third of its pole on pb
+xpb_comp         pb_drain         vdd                                sky130_fd_pr__cap_mim_m3_1   w=17    l=17                                           $ 0.58 pF, diode pole half the amplifier's crossover for 55 degrees
 xpb_off          pb               en           vdd              vdd  sky130_fd_pr__pfet_01v8      w=0.42  l=0.5  as=0.122  ad=0.122  ps=1.42   pd=1.42   $ park at vdd when en is low
 
 * pb amplifier, unity gain from pb_drain to pb
