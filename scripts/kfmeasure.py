@@ -1,17 +1,21 @@
 #!/usr/bin/env python3
 # ---------------------------------------------------------------------------
-# kfmeasure.py  tone, distortion and settling measurements
+# kfmeasure.py  tone, distortion, settling and loop measurements
 # ---------------------------------------------------------------------------
 """Measurements that ngspice's own meas cannot make.
 
 Each command reads a table written by ngspice's wrdata (time and value
 columns in pairs) and prints figures as "name = number". A missing, empty or
-garbled table raises an error and exits non-zero.
+garbled table raises an error and exits non-zero. The pb-loop command runs its
+own deck first, on a copy of kf_dac whose pb amplifier output is cut open.
 """
 
 import argparse
 import math
 import os
+import re
+import shutil
+import subprocess
 import sys
 
 import numpy as np
@@ -167,6 +171,177 @@ def largest(totals, count):
 # ---------------------------------------------------------------------------
 # Commands
 # ---------------------------------------------------------------------------
+# ---------------------------------------------------------------------------
+# Loop gain
+# ---------------------------------------------------------------------------
+LOOP_SWITCHES = ("xamp_out_n", "xamp_out_p")
+
+
+def cut_pb_loop(text):
+    """kf_dac_loop: kf_dac with its pb amplifier's output switches ending on
+    an extra last pin pb_loop instead of pb."""
+    lines = text.splitlines()
+    starts = [index for index, line in enumerate(lines) if re.match(r"\.subckt\s+kf_dac\s", line, re.I)]
+    if len(starts) != 1:
+        raise MeasureError(f"{len(starts)} definitions of kf_dac in the netlist")
+    start = starts[0]
+    ends = [index for index in range(start + 1, len(lines)) if re.match(r"\.ends\b", lines[index], re.I)]
+    if not ends:
+        raise MeasureError("kf_dac has no .ends")
+    end = ends[0]
+    header_end = start
+    while header_end + 1 < end and lines[header_end + 1].startswith("+"):
+        header_end += 1
+    header = " ".join([lines[start]] + [line[1:] for line in lines[start + 1:header_end + 1]]).split()
+    if any("=" in word for word in header) or "pb" not in [word.lower() for word in header[2:]]:
+        raise MeasureError("kf_dac's pin list is not a plain list holding pb")
+    body = []
+    moved = []
+    for line in lines[header_end + 1:end]:
+        words = line.split()
+        if words and words[0].lower() in LOOP_SWITCHES:
+            if len(words) < 6 or words[3].lower() != "pb":
+                raise MeasureError(f"{words[0]} does not end on pb: {line.strip()[:60]}")
+            words[3] = "pb_loop"
+            moved.append(words[0].lower())
+            line = " ".join(words)
+        body.append(line)
+    if sorted(moved) != sorted(LOOP_SWITCHES):
+        raise MeasureError(f"found the amplifier output switches {moved}, expected {list(LOOP_SWITCHES)}")
+    return "\n".join([".subckt kf_dac_loop " + " ".join(header[2:]) + " pb_loop"] + body + [".ends kf_dac_loop", ""])
+
+
+def read_complex(path):
+    """Frequency and one complex response from a wrdata table of its real and
+    imaginary parts."""
+    frequency, (real, imaginary) = read_table(path, 2)
+    return frequency, real + 1j * imaginary
+
+
+def loop_gain(voltage_ratio, current_ratio):
+    """Middlebrook's combination of the voltage and current injection ratios."""
+    denominator = voltage_ratio + current_ratio + 2
+    if np.any(denominator == 0):
+        raise MeasureError("injection ratios sum to -2, the loop gain is undefined")
+    return (voltage_ratio * current_ratio - 1) / denominator
+
+
+def loop_margins(frequency, gain):
+    """Unity-gain frequency, phase margin in degrees and gain margin in dB.
+
+    The record must start low enough that the phase still holds its DC value
+    within half a turn. The gain margin is taken where the phase passes -180
+    degrees above the crossover, and is None if it does not in the record.
+    """
+    if np.any(frequency <= 0) or not np.all(np.isfinite(gain)):
+        raise MeasureError("loop record holds a non-positive frequency or a non-finite gain")
+    magnitude = np.abs(gain)
+    if magnitude[0] <= 1:
+        raise MeasureError(f"loop gain {magnitude[0]:.3g} at {frequency[0]:g} Hz, no crossover to find")
+    phase = np.degrees(np.unwrap(np.angle(gain)))
+    phase -= 360 * np.round(phase[0] / 360)
+    below = np.nonzero(magnitude <= 1)[0]
+    if len(below) == 0:
+        raise MeasureError("loop gain stays above one over the record")
+    cross = below[0]
+    share = math.log(magnitude[cross - 1]) / (math.log(magnitude[cross - 1]) - math.log(magnitude[cross]))
+    log_frequency = math.log(frequency[cross - 1]) + share * (math.log(frequency[cross]) - math.log(frequency[cross - 1]))
+    unity = math.exp(log_frequency)
+    margin = 180 + phase[cross - 1] + share * (phase[cross] - phase[cross - 1])
+    turned = np.nonzero((phase <= -180) & (np.arange(len(phase)) >= cross))[0]
+    gain_margin = None
+    if len(turned):
+        index = turned[0]
+        part = (phase[index - 1] + 180) / (phase[index - 1] - phase[index])
+        level = 20 * math.log10(magnitude[index - 1]) + part * 20 * (math.log10(magnitude[index]) - math.log10(magnitude[index - 1]))
+        gain_margin = -level
+    return unity, margin, gain_margin
+
+
+def worst_margin(results):
+    """The (label, unity, phase margin, gain margin) entry with the least phase margin."""
+    if not results:
+        raise MeasureError("no loop results")
+    return min(results, key=lambda entry: entry[2])
+
+
+def echoed(log, names):
+    """Figures echoed by a deck as name = number, each of the given names once."""
+    found = {}
+    for line in log.splitlines():
+        match = re.match(r"^\s*([a-z_0-9]+)\s*=\s*(\S+)\s*$", line)
+        if match and match.group(1) in names:
+            try:
+                found[match.group(1)] = float(match.group(2))
+            except ValueError:
+                raise MeasureError(f"{match.group(1)} is not a number: {match.group(2)}")
+    missing = [name for name in names if name not in found or not math.isfinite(found[name])]
+    if missing:
+        raise MeasureError(f"deck printed no {', '.join(missing)}")
+    return found
+
+
+def run_pb_loop(arguments):
+    paths = {name: os.environ.get(name) for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR")}
+    if not all(paths.values()):
+        raise MeasureError("needs SIGNOFF_HEADER, SIGNOFF_NETLIST and SIGNOFF_DIR from signoff")
+    folder = paths["SIGNOFF_DIR"]
+    with open(paths["SIGNOFF_NETLIST"]) as handle:
+        cut = cut_pb_loop(handle.read())
+    with open(os.path.join(folder, "kf_dac_loop.spice"), "w") as handle:
+        handle.write(cut)
+    with open(os.path.join(folder, "corner.spice"), "w") as handle:
+        handle.write(f".include {paths['SIGNOFF_HEADER']}\n")
+    shutil.copy(arguments.deck, os.path.join(folder, "pb_loop.sp"))
+    try:
+        done = subprocess.run(["ngspice", "-b", "pb_loop.sp"], cwd=folder, capture_output=True, text=True,
+                              timeout=arguments.timeout)
+    except subprocess.TimeoutExpired:
+        raise MeasureError(f"ngspice ran past {arguments.timeout:g} s")
+    log = done.stdout + done.stderr
+    with open(os.path.join(folder, "pb_loop.log"), "w") as handle:
+        handle.write(log)
+    errors = [line for line in log.splitlines() if re.search(r"\berror\b", line, re.I)]
+    if done.returncode != 0 or errors:
+        raise MeasureError(f"ngspice failed (exit {done.returncode}): {errors[:1]}")
+    shift = echoed(log, ("pb_shift_uv", "unit_shift_pct"))
+    print(f"pb_shift_uv = {shift['pb_shift_uv']:.3f}")
+    print(f"unit_shift_pct = {shift['unit_shift_pct']:.5f}")
+
+    results = []
+    for code in arguments.codes:
+        frequency, voltage_ratio = read_complex(os.path.join(folder, f"loop_voltage_{code}"))
+        again, current_ratio = read_complex(os.path.join(folder, f"loop_current_{code}"))
+        if len(again) != len(frequency) or np.any(again != frequency):
+            raise MeasureError(f"code {code}: the two injection runs have different frequencies")
+        unity, margin, gain_margin = loop_margins(frequency, loop_gain(voltage_ratio, current_ratio))
+        results.append((code, unity, margin, gain_margin))
+        print(f"unity_gain_khz_code{code} = {unity * 1e-3:.2f}")
+        print(f"phase_margin_deg_code{code} = {margin:.2f}")
+        if gain_margin is None:
+            print(f"gain margin at code {code}: phase stays above -180 degrees up to {frequency[-1]:g} Hz")
+        else:
+            print(f"gain_margin_db_code{code} = {gain_margin:.2f}")
+    code, unity, margin, _ = worst_margin(results)
+    print(f"unity_gain_khz = {unity * 1e-3:.2f}")
+    print(f"phase_margin_deg = {margin:.2f}")
+
+    time, (unit,) = read_table(os.path.join(folder, "unit.txt"), 1)
+    handover = arguments.handover
+    before = window(time, [unit], handover - 5e-6, handover - 0.1e-6)[1][0].mean()
+    after = window(time, [unit], time[-1] - 5e-6, time[-1])[1][0].mean()
+    if before == 0 or after == 0:
+        raise MeasureError("the metered unit current is zero")
+    early, (rising,) = window(time, [unit], 0.0, handover - 0.1e-6)
+    start = settle_time(early, rising, before, arguments.relative * abs(before), arguments.enable)
+    late, (falling,) = window(time, [unit], handover, time[-1])
+    settled = settle_time(late, falling, after, arguments.relative * abs(after), handover)
+    print(f"start_us = {start * 1e6:.3f}")
+    print(f"handover_us = {settled * 1e6:.3f}")
+    print(f"handover_pct = {(after / before - 1) * 100:.4f}")
+    print(f"handover_peak_pct = {np.max(np.abs(falling / before - 1)) * 100:.3f}")
+
+
 def run_distortion(arguments):
     time, (value,) = read_table(arguments.table, 1)
     time, (value,) = window(time, [value], arguments.start, time[-1])
@@ -235,6 +410,15 @@ def main(argv=None):
     noise = commands.add_parser("noise-top")
     noise.add_argument("table")
     noise.set_defaults(run=run_noise_top)
+
+    loop = commands.add_parser("pb-loop")
+    loop.add_argument("deck")
+    loop.add_argument("--codes", type=int, nargs="+", default=[0, 63])
+    loop.add_argument("--enable", type=float, default=1e-6, help="time at which en rises, in seconds")
+    loop.add_argument("--handover", type=float, default=60e-6, help="time at which reg_en falls, in seconds")
+    loop.add_argument("--relative", type=float, default=1e-3)
+    loop.add_argument("--timeout", type=float, default=120)
+    loop.set_defaults(run=run_pb_loop)
 
     arguments = parser.parse_args(argv)
     if os.environ.get("SIGNOFF_DIR"):

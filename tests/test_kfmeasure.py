@@ -192,3 +192,138 @@ def test_settle_window_past_record_fails(tmp_path):
     time = np.linspace(0, 250e-6, 2501)
     table = write_table(tmp_path / "flat.txt", time, np.ones_like(time))
     assert kfmeasure.main(["settle", str(table), "--end", "300e-6"]) == 2
+
+
+# ---------------------------------------------------------------------------
+# Loop gain
+# ---------------------------------------------------------------------------
+DESIGN = pathlib.Path(__file__).resolve().parents[1] / "design"
+
+
+def test_cut_moves_only_the_output_switches():
+    cut = kfmeasure.cut_pb_loop((CASES / "pb_loop_netlist.spice").read_text()).splitlines()
+    assert cut[0].split() == [".subckt", "kf_dac_loop", "vdd", "vss", "reg_en", "pb", "nb", "pb_loop"]
+    assert cut[-1] == ".ends kf_dac_loop"
+    devices = {line.split()[0]: line.split() for line in cut if line.startswith("x")}
+    assert devices["xamp_out_n"][3] == "pb_loop"
+    assert devices["xamp_out_p"][3] == "pb_loop"
+    assert devices["xpb"][2] == "pb"
+    assert devices["xnb_feed"][2] == "pb"
+
+
+def test_cut_of_the_design():
+    cut = kfmeasure.cut_pb_loop((DESIGN / "kf_dac.spice").read_text())
+    assert cut.splitlines()[0].endswith(" pb nb iramp icmp pb_loop")
+    assert cut.count(" pb_loop ") == 2
+
+
+def test_cut_without_kf_dac_fails():
+    with pytest.raises(kfmeasure.MeasureError):
+        kfmeasure.cut_pb_loop(".subckt kf_split vdd vss pb nb\n.ends kf_split\n")
+
+
+def test_cut_with_a_switch_off_pb_fails():
+    text = (CASES / "pb_loop_netlist.spice").read_text().replace("reg_off  pb ", "reg_off  nb ")
+    with pytest.raises(kfmeasure.MeasureError):
+        kfmeasure.cut_pb_loop(text)
+
+
+def test_cut_with_a_switch_missing_fails():
+    text = "\n".join(line for line in (CASES / "pb_loop_netlist.spice").read_text().splitlines()
+                     if not line.startswith("xamp_out_p"))
+    with pytest.raises(kfmeasure.MeasureError):
+        kfmeasure.cut_pb_loop(text)
+
+
+def test_middlebrook_known_answer():
+    # An inverting gain of 100 through 1 Mohm into a 100 kohm load: Tv = 110,
+    # Ti = 10.1, and the loop gain is 100/11.
+    assert kfmeasure.loop_gain(np.array([110.0]), np.array([10.1]))[0] == pytest.approx(100 / 11)
+
+
+def two_pole(frequency, gain, first, second):
+    s = 2j * math.pi * frequency
+    return gain / ((1 + s / (2 * math.pi * first)) * (1 + s / (2 * math.pi * second)))
+
+
+def test_margins_of_two_poles():
+    frequency = np.logspace(0, 9, 721)
+    unity, margin, gain_margin = kfmeasure.loop_margins(frequency, two_pole(frequency, 1e4, 100.0, 1e6))
+    # Solve |T| = 1 on the closed form.
+    low, high = 1e3, 1e8
+    for _ in range(200):
+        middle = math.sqrt(low * high)
+        if abs(two_pole(middle, 1e4, 100.0, 1e6)) > 1:
+            low = middle
+        else:
+            high = middle
+    expected = 180 - math.degrees(math.atan(low / 100.0) + math.atan(low / 1e6))
+    assert unity == pytest.approx(low, rel=1e-3)
+    assert margin == pytest.approx(expected, abs=0.05)
+    assert gain_margin is None
+
+
+def test_margins_with_a_third_pole_give_gain_margin():
+    frequency = np.logspace(0, 10, 801)
+    gain = two_pole(frequency, 1e4, 100.0, 1e6) / (1 + 2j * math.pi * frequency / (2 * math.pi * 1e7))
+    _, margin, gain_margin = kfmeasure.loop_margins(frequency, gain)
+    assert 0 < margin < 90
+    assert gain_margin > 0
+
+
+def test_margins_without_gain_fail():
+    frequency = np.logspace(0, 9, 100)
+    with pytest.raises(kfmeasure.MeasureError):
+        kfmeasure.loop_margins(frequency, two_pole(frequency, 0.5, 100.0, 1e6))
+
+
+def test_margins_without_crossover_fail():
+    frequency = np.logspace(0, 3, 100)
+    with pytest.raises(kfmeasure.MeasureError):
+        kfmeasure.loop_margins(frequency, two_pole(frequency, 1e4, 100.0, 1e6))
+
+
+def test_margins_with_nan_fail():
+    frequency = np.logspace(0, 9, 100)
+    gain = two_pole(frequency, 1e4, 100.0, 1e6)
+    gain[40] = np.nan
+    with pytest.raises(kfmeasure.MeasureError):
+        kfmeasure.loop_margins(frequency, gain)
+
+
+def test_worst_margin_either_order():
+    results = [(0, 5e5, 60.2, 40.0), (63, 1e6, 56.5, 39.0)]
+    assert kfmeasure.worst_margin(results)[0] == 63
+    assert kfmeasure.worst_margin(results[::-1])[0] == 63
+
+
+def test_complex_table_known(tmp_path):
+    frequency = np.logspace(0, 3, 10)
+    value = 3 - 4j * frequency
+    path = write_table(tmp_path / "loop", frequency, value.real, value.imag)
+    read_frequency, read_value = kfmeasure.read_complex(path)
+    assert np.allclose(read_frequency, frequency)
+    assert np.allclose(read_value, value)
+
+
+def test_complex_table_garbled_fails():
+    with pytest.raises(kfmeasure.MeasureError):
+        kfmeasure.read_complex(CASES / "garbled_table.txt")
+
+
+def test_echoed_figures():
+    log = "Doing analysis\npb_shift_uv = 10.7\nunit_shift_pct = -0.019\n"
+    assert kfmeasure.echoed(log, ("pb_shift_uv", "unit_shift_pct")) == {"pb_shift_uv": 10.7, "unit_shift_pct": -0.019}
+
+
+def test_echoed_missing_or_garbled_fails():
+    with pytest.raises(kfmeasure.MeasureError):
+        kfmeasure.echoed("pb_shift_uv = 10.7\n", ("pb_shift_uv", "unit_shift_pct"))
+    with pytest.raises(kfmeasure.MeasureError):
+        kfmeasure.echoed("pb_shift_uv = ten\nunit_shift_pct = 0\n", ("pb_shift_uv", "unit_shift_pct"))
+
+
+def test_pb_loop_without_signoff_fails(monkeypatch):
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"):
+        monkeypatch.delenv(name, raising=False)
+    assert kfmeasure.main(["pb-loop", "benches/pb_loop.sp"]) == 2
