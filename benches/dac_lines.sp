@@ -26,7 +26,7 @@ vc0      c0       0     {vdd}
 vramp    iramp    0     0.9
 vcmp     icmp     0     0.9
 
-xdac vdd 0 en init reg_en iptat c5 c4 c3 c2 c1 c0 pb nb iramp icmp kf_dac
+xdac vdd 0 en init reg_en reg_en iptat c5 c4 c3 c2 c1 c0 pb nb iramp icmp kf_dac
 
 * ---------------------------------------------------------------------------
 * Consumers

@@ -14,13 +14,14 @@ kologfilter pb_loop: pb amplifier loop gain, start-up and hand-over
 * ---------------------------------------------------------------------------
 * Device under test, code 32
 * ---------------------------------------------------------------------------
-xdac     vdd 0 en init reg_en iptat c5 c4 c3 c2 c1 c0 pb nb iramp icmp pb_loop  kf_dac_loop
+xdac     vdd 0 en init cal_en reg_en iptat c5 c4 c3 c2 c1 c0 pb nb iramp icmp pb_loop  kf_dac_loop
 
 vsup     vdd      0        {vdd}
 vmid     mid      0        {vdd/2}
 iptat    iptat    0        {iptat}
 ven      en       0        dc {vdd}  pwl(0 0 1u 0 1.01u {vdd})
 vinit    init     0        dc 0      pwl(0 0 1u 0 1.01u {vdd} 13u {vdd} 13.01u 0)
+vcal     cal_en   0        dc {vdd}  pwl(0 0 1u 0 1.01u {vdd} 57u {vdd} 57.01u 0)
 vreg     reg_en   0        dc {vdd}  pwl(0 0 1u 0 1.01u {vdd} 60u {vdd} 60.01u 0)
 vc5      c5       0        {vdd}
 vc4      c4       0        0
@@ -63,12 +64,14 @@ let pb_search = v(pb)
 let unit_search = i(vmeter)
 set pb_search = "$&pb_search"
 set unit_search = "$&unit_search"
+alter vcal dc = 0
 alter vreg dc = 0
 op
 let pb_shift_uv = (v(pb) - $pb_search)*1e6
 let unit_shift_pct = (i(vmeter)/$unit_search - 1)*100
 echo "pb_shift_uv = $&pb_shift_uv"
 echo "unit_shift_pct = $&unit_shift_pct"
+alter vcal dc = $supply
 alter vreg dc = $supply
 
 * loop gain at the ends of the code range
@@ -102,7 +105,7 @@ alter vc1 dc = 0
 alter vc0 dc = 0
 alter iz ac = 0
 
-* start-up from en, hand-over at 60 us
+* start-up from en, hand-over from 57 us
 save vmeter#branch
 tran 20n 110u 0 100n
 wrdata unit.txt vmeter#branch

@@ -2,7 +2,7 @@
 * kf_dac.spice  6-bit PTAT bias DAC and bias lines
 * ---------------------------------------------------------------------------
 
-.subckt kf_dac vdd vss en init reg_en iptat c5 c4 c3 c2 c1 c0 pb nb iramp icmp
+.subckt kf_dac vdd vss en init cal_en reg_en iptat c5 c4 c3 c2 c1 c0 pb nb iramp icmp
 
 * ---------------------------------------------------------------------------
 * Reference and unit cells
@@ -40,8 +40,12 @@ xref23           iptat            iptat        vdd              vdd  sky130_fd_p
 * ---------------------------------------------------------------------------
 * Binary legs and fixed segment
 * ---------------------------------------------------------------------------
-* Every coded leg is steered between the sum and ground, so its cells stay
-* saturated and a code step does not kick the iptat line.
+* Every coded leg is steered between the sum and ground while cal_en is
+* high, so its cells stay saturated and a code step does not kick the iptat
+* line. Once cal_en falls the code is final, and the dump switches open so
+* that the unused legs draw no current. Their drains then rise to vdd and
+* kick the iptat line, which is why they open with cal_en, three cycles
+* before done, and not with reg_en.
 
 * leg c0, 1 unit
 xuc0_00          leg_c0           iptat        vdd              vdd  sky130_fd_pr__pfet_01v8      w=2     l=19   as=0.58   ad=0.58   ps=4.58   pd=4.58   $ quarter cell by length
@@ -134,9 +138,9 @@ xnand_on_c0_pb   on_c0            en           vdd              vdd  sky130_fd_p
 xnand_on_c0_na   on_c0            c0           nand_on_c0_mid   vss  sky130_fd_pr__nfet_01v8      w=0.42  l=0.5  as=0.122  ad=0.122  ps=1.42   pd=1.42   $ logic, long gate for low leakage
 xnand_on_c0_nb   nand_on_c0_mid   en           vss              vss  sky130_fd_pr__nfet_01v8      w=0.42  l=0.5  as=0.122  ad=0.122  ps=1.42   pd=1.42   $ logic, long gate for low leakage
 xnand_off_c0_pa  off_c0           c0_b         vdd              vdd  sky130_fd_pr__pfet_01v8      w=0.42  l=0.5  as=0.122  ad=0.122  ps=1.42   pd=1.42   $ logic, long gate for low leakage
-xnand_off_c0_pb  off_c0           en           vdd              vdd  sky130_fd_pr__pfet_01v8      w=0.42  l=0.5  as=0.122  ad=0.122  ps=1.42   pd=1.42   $ logic, long gate for low leakage
+xnand_off_c0_pb  off_c0           cal_en       vdd              vdd  sky130_fd_pr__pfet_01v8      w=0.42  l=0.5  as=0.122  ad=0.122  ps=1.42   pd=1.42   $ logic, long gate for low leakage
 xnand_off_c0_na  off_c0           c0_b         nand_off_c0_mid  vss  sky130_fd_pr__nfet_01v8      w=0.42  l=0.5  as=0.122  ad=0.122  ps=1.42   pd=1.42   $ logic, long gate for low leakage
-xnand_off_c0_nb  nand_off_c0_mid  en           vss              vss  sky130_fd_pr__nfet_01v8      w=0.42  l=0.5  as=0.122  ad=0.122  ps=1.42   pd=1.42   $ logic, long gate for low leakage
+xnand_off_c0_nb  nand_off_c0_mid  cal_en       vss              vss  sky130_fd_pr__nfet_01v8      w=0.42  l=0.5  as=0.122  ad=0.122  ps=1.42   pd=1.42   $ logic, long gate for low leakage
 
 * bit c1
 xinv_c1_p        c1_b             c1           vdd              vdd  sky130_fd_pr__pfet_01v8      w=0.42  l=0.5  as=0.122  ad=0.122  ps=1.42   pd=1.42   $ logic, long gate for low leakage
@@ -146,9 +150,9 @@ xnand_on_c1_pb   on_c1            en           vdd              vdd  sky130_fd_p
 xnand_on_c1_na   on_c1            c1           nand_on_c1_mid   vss  sky130_fd_pr__nfet_01v8      w=0.42  l=0.5  as=0.122  ad=0.122  ps=1.42   pd=1.42   $ logic, long gate for low leakage
 xnand_on_c1_nb   nand_on_c1_mid   en           vss              vss  sky130_fd_pr__nfet_01v8      w=0.42  l=0.5  as=0.122  ad=0.122  ps=1.42   pd=1.42   $ logic, long gate for low leakage
 xnand_off_c1_pa  off_c1           c1_b         vdd              vdd  sky130_fd_pr__pfet_01v8      w=0.42  l=0.5  as=0.122  ad=0.122  ps=1.42   pd=1.42   $ logic, long gate for low leakage
-xnand_off_c1_pb  off_c1           en           vdd              vdd  sky130_fd_pr__pfet_01v8      w=0.42  l=0.5  as=0.122  ad=0.122  ps=1.42   pd=1.42   $ logic, long gate for low leakage
+xnand_off_c1_pb  off_c1           cal_en       vdd              vdd  sky130_fd_pr__pfet_01v8      w=0.42  l=0.5  as=0.122  ad=0.122  ps=1.42   pd=1.42   $ logic, long gate for low leakage
 xnand_off_c1_na  off_c1           c1_b         nand_off_c1_mid  vss  sky130_fd_pr__nfet_01v8      w=0.42  l=0.5  as=0.122  ad=0.122  ps=1.42   pd=1.42   $ logic, long gate for low leakage
-xnand_off_c1_nb  nand_off_c1_mid  en           vss              vss  sky130_fd_pr__nfet_01v8      w=0.42  l=0.5  as=0.122  ad=0.122  ps=1.42   pd=1.42   $ logic, long gate for low leakage
+xnand_off_c1_nb  nand_off_c1_mid  cal_en       vss              vss  sky130_fd_pr__nfet_01v8      w=0.42  l=0.5  as=0.122  ad=0.122  ps=1.42   pd=1.42   $ logic, long gate for low leakage
 
 * bit c2
 xinv_c2_p        c2_b             c2           vdd              vdd  sky130_fd_pr__pfet_01v8      w=0.42  l=0.5  as=0.122  ad=0.122  ps=1.42   pd=1.42   $ logic, long gate for low leakage
@@ -158,9 +162,9 @@ xnand_on_c2_pb   on_c2            en           vdd              vdd  sky130_fd_p
 xnand_on_c2_na   on_c2            c2           nand_on_c2_mid   vss  sky130_fd_pr__nfet_01v8      w=0.42  l=0.5  as=0.122  ad=0.122  ps=1.42   pd=1.42   $ logic, long gate for low leakage
 xnand_on_c2_nb   nand_on_c2_mid   en           vss              vss  sky130_fd_pr__nfet_01v8      w=0.42  l=0.5  as=0.122  ad=0.122  ps=1.42   pd=1.42   $ logic, long gate for low leakage
 xnand_off_c2_pa  off_c2           c2_b         vdd              vdd  sky130_fd_pr__pfet_01v8      w=0.42  l=0.5  as=0.122  ad=0.122  ps=1.42   pd=1.42   $ logic, long gate for low leakage
-xnand_off_c2_pb  off_c2           en           vdd              vdd  sky130_fd_pr__pfet_01v8      w=0.42  l=0.5  as=0.122  ad=0.122  ps=1.42   pd=1.42   $ logic, long gate for low leakage
+xnand_off_c2_pb  off_c2           cal_en       vdd              vdd  sky130_fd_pr__pfet_01v8      w=0.42  l=0.5  as=0.122  ad=0.122  ps=1.42   pd=1.42   $ logic, long gate for low leakage
 xnand_off_c2_na  off_c2           c2_b         nand_off_c2_mid  vss  sky130_fd_pr__nfet_01v8      w=0.42  l=0.5  as=0.122  ad=0.122  ps=1.42   pd=1.42   $ logic, long gate for low leakage
-xnand_off_c2_nb  nand_off_c2_mid  en           vss              vss  sky130_fd_pr__nfet_01v8      w=0.42  l=0.5  as=0.122  ad=0.122  ps=1.42   pd=1.42   $ logic, long gate for low leakage
+xnand_off_c2_nb  nand_off_c2_mid  cal_en       vss              vss  sky130_fd_pr__nfet_01v8      w=0.42  l=0.5  as=0.122  ad=0.122  ps=1.42   pd=1.42   $ logic, long gate for low leakage
 
 * bit c3
 xinv_c3_p        c3_b             c3           vdd              vdd  sky130_fd_pr__pfet_01v8      w=0.42  l=0.5  as=0.122  ad=0.122  ps=1.42   pd=1.42   $ logic, long gate for low leakage
@@ -170,9 +174,9 @@ xnand_on_c3_pb   on_c3            en           vdd              vdd  sky130_fd_p
 xnand_on_c3_na   on_c3            c3           nand_on_c3_mid   vss  sky130_fd_pr__nfet_01v8      w=0.42  l=0.5  as=0.122  ad=0.122  ps=1.42   pd=1.42   $ logic, long gate for low leakage
 xnand_on_c3_nb   nand_on_c3_mid   en           vss              vss  sky130_fd_pr__nfet_01v8      w=0.42  l=0.5  as=0.122  ad=0.122  ps=1.42   pd=1.42   $ logic, long gate for low leakage
 xnand_off_c3_pa  off_c3           c3_b         vdd              vdd  sky130_fd_pr__pfet_01v8      w=0.42  l=0.5  as=0.122  ad=0.122  ps=1.42   pd=1.42   $ logic, long gate for low leakage
-xnand_off_c3_pb  off_c3           en           vdd              vdd  sky130_fd_pr__pfet_01v8      w=0.42  l=0.5  as=0.122  ad=0.122  ps=1.42   pd=1.42   $ logic, long gate for low leakage
+xnand_off_c3_pb  off_c3           cal_en       vdd              vdd  sky130_fd_pr__pfet_01v8      w=0.42  l=0.5  as=0.122  ad=0.122  ps=1.42   pd=1.42   $ logic, long gate for low leakage
 xnand_off_c3_na  off_c3           c3_b         nand_off_c3_mid  vss  sky130_fd_pr__nfet_01v8      w=0.42  l=0.5  as=0.122  ad=0.122  ps=1.42   pd=1.42   $ logic, long gate for low leakage
-xnand_off_c3_nb  nand_off_c3_mid  en           vss              vss  sky130_fd_pr__nfet_01v8      w=0.42  l=0.5  as=0.122  ad=0.122  ps=1.42   pd=1.42   $ logic, long gate for low leakage
+xnand_off_c3_nb  nand_off_c3_mid  cal_en       vss              vss  sky130_fd_pr__nfet_01v8      w=0.42  l=0.5  as=0.122  ad=0.122  ps=1.42   pd=1.42   $ logic, long gate for low leakage
 
 * bit c4
 xinv_c4_p        c4_b             c4           vdd              vdd  sky130_fd_pr__pfet_01v8      w=0.42  l=0.5  as=0.122  ad=0.122  ps=1.42   pd=1.42   $ logic, long gate for low leakage
@@ -182,9 +186,9 @@ xnand_on_c4_pb   on_c4            en           vdd              vdd  sky130_fd_p
 xnand_on_c4_na   on_c4            c4           nand_on_c4_mid   vss  sky130_fd_pr__nfet_01v8      w=0.42  l=0.5  as=0.122  ad=0.122  ps=1.42   pd=1.42   $ logic, long gate for low leakage
 xnand_on_c4_nb   nand_on_c4_mid   en           vss              vss  sky130_fd_pr__nfet_01v8      w=0.42  l=0.5  as=0.122  ad=0.122  ps=1.42   pd=1.42   $ logic, long gate for low leakage
 xnand_off_c4_pa  off_c4           c4_b         vdd              vdd  sky130_fd_pr__pfet_01v8      w=0.42  l=0.5  as=0.122  ad=0.122  ps=1.42   pd=1.42   $ logic, long gate for low leakage
-xnand_off_c4_pb  off_c4           en           vdd              vdd  sky130_fd_pr__pfet_01v8      w=0.42  l=0.5  as=0.122  ad=0.122  ps=1.42   pd=1.42   $ logic, long gate for low leakage
+xnand_off_c4_pb  off_c4           cal_en       vdd              vdd  sky130_fd_pr__pfet_01v8      w=0.42  l=0.5  as=0.122  ad=0.122  ps=1.42   pd=1.42   $ logic, long gate for low leakage
 xnand_off_c4_na  off_c4           c4_b         nand_off_c4_mid  vss  sky130_fd_pr__nfet_01v8      w=0.42  l=0.5  as=0.122  ad=0.122  ps=1.42   pd=1.42   $ logic, long gate for low leakage
-xnand_off_c4_nb  nand_off_c4_mid  en           vss              vss  sky130_fd_pr__nfet_01v8      w=0.42  l=0.5  as=0.122  ad=0.122  ps=1.42   pd=1.42   $ logic, long gate for low leakage
+xnand_off_c4_nb  nand_off_c4_mid  cal_en       vss              vss  sky130_fd_pr__nfet_01v8      w=0.42  l=0.5  as=0.122  ad=0.122  ps=1.42   pd=1.42   $ logic, long gate for low leakage
 
 * bit c5
 xinv_c5_p        c5_b             c5           vdd              vdd  sky130_fd_pr__pfet_01v8      w=0.42  l=0.5  as=0.122  ad=0.122  ps=1.42   pd=1.42   $ logic, long gate for low leakage
@@ -194,9 +198,9 @@ xnand_on_c5_pb   on_c5            en           vdd              vdd  sky130_fd_p
 xnand_on_c5_na   on_c5            c5           nand_on_c5_mid   vss  sky130_fd_pr__nfet_01v8      w=0.42  l=0.5  as=0.122  ad=0.122  ps=1.42   pd=1.42   $ logic, long gate for low leakage
 xnand_on_c5_nb   nand_on_c5_mid   en           vss              vss  sky130_fd_pr__nfet_01v8      w=0.42  l=0.5  as=0.122  ad=0.122  ps=1.42   pd=1.42   $ logic, long gate for low leakage
 xnand_off_c5_pa  off_c5           c5_b         vdd              vdd  sky130_fd_pr__pfet_01v8      w=0.42  l=0.5  as=0.122  ad=0.122  ps=1.42   pd=1.42   $ logic, long gate for low leakage
-xnand_off_c5_pb  off_c5           en           vdd              vdd  sky130_fd_pr__pfet_01v8      w=0.42  l=0.5  as=0.122  ad=0.122  ps=1.42   pd=1.42   $ logic, long gate for low leakage
+xnand_off_c5_pb  off_c5           cal_en       vdd              vdd  sky130_fd_pr__pfet_01v8      w=0.42  l=0.5  as=0.122  ad=0.122  ps=1.42   pd=1.42   $ logic, long gate for low leakage
 xnand_off_c5_na  off_c5           c5_b         nand_off_c5_mid  vss  sky130_fd_pr__nfet_01v8      w=0.42  l=0.5  as=0.122  ad=0.122  ps=1.42   pd=1.42   $ logic, long gate for low leakage
-xnand_off_c5_nb  nand_off_c5_mid  en           vss              vss  sky130_fd_pr__nfet_01v8      w=0.42  l=0.5  as=0.122  ad=0.122  ps=1.42   pd=1.42   $ logic, long gate for low leakage
+xnand_off_c5_nb  nand_off_c5_mid  cal_en       vss              vss  sky130_fd_pr__nfet_01v8      w=0.42  l=0.5  as=0.122  ad=0.122  ps=1.42   pd=1.42   $ logic, long gate for low leakage
 
 * ---------------------------------------------------------------------------
 * Sum diode and outputs

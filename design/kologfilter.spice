@@ -11,7 +11,7 @@
 * ---------------------------------------------------------------------------
 * Bias
 * ---------------------------------------------------------------------------
-xdac   vdd vss en init reg_en iptat c5 c4 c3 c2 c1 c0 pb nb iramp icmp  kf_dac
+xdac   vdd vss en init cal_en reg_en iptat c5 c4 c3 c2 c1 c0 pb nb iramp icmp  kf_dac
 
 * ---------------------------------------------------------------------------
 * Filter core

@@ -415,7 +415,8 @@ def main(argv=None):
     loop.add_argument("deck")
     loop.add_argument("--codes", type=int, nargs="+", default=[0, 63])
     loop.add_argument("--enable", type=float, default=1e-6, help="time at which en rises, in seconds")
-    loop.add_argument("--handover", type=float, default=60e-6, help="time at which reg_en falls, in seconds")
+    loop.add_argument("--handover", type=float, default=57e-6,
+                      help="time at which cal_en falls, three cycles before reg_en, in seconds")
     loop.add_argument("--relative", type=float, default=1e-3)
     loop.add_argument("--timeout", type=float, default=120)
     loop.set_defaults(run=run_pb_loop)

@@ -213,7 +213,8 @@ def test_cut_moves_only_the_output_switches():
 
 def test_cut_of_the_design():
     cut = kfmeasure.cut_pb_loop((DESIGN / "kf_dac.spice").read_text())
-    assert cut.splitlines()[0].endswith(" pb nb iramp icmp pb_loop")
+    header = cut.splitlines()[0].split()
+    assert header[1] == "kf_dac_loop" and header[-1] == "pb_loop" and "pb" in header
     assert cut.count(" pb_loop ") == 2
 
 
