@@ -169,9 +169,6 @@ def largest(totals, count):
 
 
 # ---------------------------------------------------------------------------
-# Commands
-# ---------------------------------------------------------------------------
-# ---------------------------------------------------------------------------
 # Loop gain
 # ---------------------------------------------------------------------------
 LOOP_SWITCHES = ("xamp_out_n", "xamp_out_p")
@@ -281,6 +278,48 @@ def echoed(log, names):
     return found
 
 
+# ---------------------------------------------------------------------------
+# Commands
+# ---------------------------------------------------------------------------
+def run_distortion(arguments):
+    time, (value,) = read_table(arguments.table, 1)
+    time, (value,) = window(time, [value], arguments.start, time[-1])
+    print(f"thd_dbc = {thd_dbc(time, value, arguments.frequency):.4f}")
+
+
+def run_system(arguments):
+    time, (source, response) = read_table(arguments.table, 2)
+    time, (source, response) = window(time, [source, response], arguments.start, time[-1])
+    passband = gain_db(time, source, response, arguments.passband)
+    corner = gain_db(time, source, response, arguments.corner)
+    print(f"gain_pass_db = {passband:.4f}")
+    print(f"gain_fc_db = {corner - passband:.4f}")
+
+
+def run_settle(arguments):
+    time, (value,) = read_table(arguments.table, 1)
+    if arguments.end is not None:
+        if arguments.end > time[-1]:
+            raise MeasureError("the record ends before the end of the settling window")
+        kept = time <= arguments.end
+        time, value = time[kept], value[kept]
+    final = float(np.mean(value[time >= time[-1] - arguments.average]))
+    if final == 0:
+        raise MeasureError("final value is zero, so a relative band has no width")
+    tolerance = arguments.relative * abs(final)
+    settled = settle_time(time, value, final, tolerance, arguments.start)
+    if arguments.done:
+        settled = max(settled, read_time(arguments.done) - arguments.start)
+    print(f"final_na = {final * 1e9:.4f}")
+    print(f"settle_us = {settled * 1e6:.4f}")
+
+
+def run_noise_top(arguments):
+    for rank, (device, value) in enumerate(largest(noise_totals(arguments.table), 3), 1):
+        print(f"noise_top{rank}_pa = {value * 1e12:.3f}")
+        print(f"noise top {rank} device: {device}")
+
+
 def run_pb_loop(arguments):
     paths = {name: os.environ.get(name) for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR")}
     if not all(paths.values()):
@@ -340,45 +379,6 @@ def run_pb_loop(arguments):
     print(f"handover_us = {settled * 1e6:.3f}")
     print(f"handover_pct = {(after / before - 1) * 100:.4f}")
     print(f"handover_peak_pct = {np.max(np.abs(falling / before - 1)) * 100:.3f}")
-
-
-def run_distortion(arguments):
-    time, (value,) = read_table(arguments.table, 1)
-    time, (value,) = window(time, [value], arguments.start, time[-1])
-    print(f"thd_dbc = {thd_dbc(time, value, arguments.frequency):.4f}")
-
-
-def run_system(arguments):
-    time, (source, response) = read_table(arguments.table, 2)
-    time, (source, response) = window(time, [source, response], arguments.start, time[-1])
-    passband = gain_db(time, source, response, arguments.passband)
-    corner = gain_db(time, source, response, arguments.corner)
-    print(f"gain_pass_db = {passband:.4f}")
-    print(f"gain_fc_db = {corner - passband:.4f}")
-
-
-def run_settle(arguments):
-    time, (value,) = read_table(arguments.table, 1)
-    if arguments.end is not None:
-        if arguments.end > time[-1]:
-            raise MeasureError("the record ends before the end of the settling window")
-        kept = time <= arguments.end
-        time, value = time[kept], value[kept]
-    final = float(np.mean(value[time >= time[-1] - arguments.average]))
-    if final == 0:
-        raise MeasureError("final value is zero, so a relative band has no width")
-    tolerance = arguments.relative * abs(final)
-    settled = settle_time(time, value, final, tolerance, arguments.start)
-    if arguments.done:
-        settled = max(settled, read_time(arguments.done) - arguments.start)
-    print(f"final_na = {final * 1e9:.4f}")
-    print(f"settle_us = {settled * 1e6:.4f}")
-
-
-def run_noise_top(arguments):
-    for rank, (device, value) in enumerate(largest(noise_totals(arguments.table), 3), 1):
-        print(f"noise_top{rank}_pa = {value * 1e12:.3f}")
-        print(f"noise top {rank} device: {device}")
 
 
 def main(argv=None):
