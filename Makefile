@@ -6,7 +6,7 @@ PYTHON   ?= python3
 SIGNOFF  ?= signoff
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all build sim test unit signoff characterise comp-delay dac-lines core mismatch crossings layout layout-plots clean
+.PHONY: all build sim test unit signoff characterise comp-delay dac-lines pb-loop core mismatch crossings layout layout-plots clean
 
 all: build
 
@@ -74,6 +74,11 @@ dac-lines: build
 	$(SIGNOFF) sim signoff/kologfilter.toml dac_lines --corner tt
 	$(SIGNOFF) sim signoff/kologfilter.toml dac_lines --corner ss_cold
 	$(SIGNOFF) sim signoff/kologfilter.toml dac_lines --corner ff_hot
+
+pb-loop:
+	$(SIGNOFF) sim signoff/kologfilter.toml pb_loop --corner tt
+	$(SIGNOFF) sim signoff/kologfilter.toml pb_loop --corner ss_cold
+	$(SIGNOFF) sim signoff/kologfilter.toml pb_loop --corner ff_hot
 
 # The core alone on bench bias: response, current per block, and the
 # spread of its gain and cutoff over 16 mismatch samples
