@@ -111,38 +111,40 @@ xrmpu1  ramp_mid  pb        vdd       vdd       sky130_fd_pr__pfet_01v8     w=16
 xrmpu2  ramp_mid  pb        vdd       vdd       sky130_fd_pr__pfet_01v8     w=16    l=4     as=4.64  ad=4.64  ps=32.6 pd=32.6  $ core unit
 
 * splitter, 17 units to the ramp and four to the floor
-* The splitters share one n-well tied to their common source, so their gate
-* line follows a code step fast and they carry no body effect.
-xsplit1  source    vsplit    ramp_mid  ramp_mid  sky130_fd_pr__pfet_01v8     w=16    l=4     as=4.64  ad=4.64  ps=32.6 pd=32.6  $ unit geometry, to the ramp
-xsplit2  source    vsplit    ramp_mid  ramp_mid  sky130_fd_pr__pfet_01v8     w=16    l=4     as=4.64  ad=4.64  ps=32.6 pd=32.6  $ unit geometry, to the ramp
-xsplit3  source    vsplit    ramp_mid  ramp_mid  sky130_fd_pr__pfet_01v8     w=16    l=4     as=4.64  ad=4.64  ps=32.6 pd=32.6  $ unit geometry, to the ramp
-xsplit4  source    vsplit    ramp_mid  ramp_mid  sky130_fd_pr__pfet_01v8     w=16    l=4     as=4.64  ad=4.64  ps=32.6 pd=32.6  $ unit geometry, to the ramp
-xsplit5  source    vsplit    ramp_mid  ramp_mid  sky130_fd_pr__pfet_01v8     w=16    l=4     as=4.64  ad=4.64  ps=32.6 pd=32.6  $ unit geometry, to the ramp
-xsplit6  source    vsplit    ramp_mid  ramp_mid  sky130_fd_pr__pfet_01v8     w=16    l=4     as=4.64  ad=4.64  ps=32.6 pd=32.6  $ unit geometry, to the ramp
-xsplit7  source    vsplit    ramp_mid  ramp_mid  sky130_fd_pr__pfet_01v8     w=16    l=4     as=4.64  ad=4.64  ps=32.6 pd=32.6  $ unit geometry, to the ramp
-xsplit8  source    vsplit    ramp_mid  ramp_mid  sky130_fd_pr__pfet_01v8     w=16    l=4     as=4.64  ad=4.64  ps=32.6 pd=32.6  $ unit geometry, to the ramp
-xsplit9  source    vsplit    ramp_mid  ramp_mid  sky130_fd_pr__pfet_01v8     w=16    l=4     as=4.64  ad=4.64  ps=32.6 pd=32.6  $ unit geometry, to the ramp
-xsplit10 source    vsplit    ramp_mid  ramp_mid  sky130_fd_pr__pfet_01v8     w=16    l=4     as=4.64  ad=4.64  ps=32.6 pd=32.6  $ unit geometry, to the ramp
-xsplit11 source    vsplit    ramp_mid  ramp_mid  sky130_fd_pr__pfet_01v8     w=16    l=4     as=4.64  ad=4.64  ps=32.6 pd=32.6  $ unit geometry, to the ramp
-xsplit12 source    vsplit    ramp_mid  ramp_mid  sky130_fd_pr__pfet_01v8     w=16    l=4     as=4.64  ad=4.64  ps=32.6 pd=32.6  $ unit geometry, to the ramp
-xsplit13 source    vsplit    ramp_mid  ramp_mid  sky130_fd_pr__pfet_01v8     w=16    l=4     as=4.64  ad=4.64  ps=32.6 pd=32.6  $ unit geometry, to the ramp
-xsplit14 source    vsplit    ramp_mid  ramp_mid  sky130_fd_pr__pfet_01v8     w=16    l=4     as=4.64  ad=4.64  ps=32.6 pd=32.6  $ unit geometry, to the ramp
-xsplit15 source    vsplit    ramp_mid  ramp_mid  sky130_fd_pr__pfet_01v8     w=16    l=4     as=4.64  ad=4.64  ps=32.6 pd=32.6  $ unit geometry, to the ramp
-xsplit16 source    vsplit    ramp_mid  ramp_mid  sky130_fd_pr__pfet_01v8     w=16    l=4     as=4.64  ad=4.64  ps=32.6 pd=32.6  $ unit geometry, to the ramp
-xsplit17 source    vsplit    ramp_mid  ramp_mid  sky130_fd_pr__pfet_01v8     w=16    l=4     as=4.64  ad=4.64  ps=32.6 pd=32.6  $ unit geometry, to the ramp
-xsplit18 floor     vsplit    ramp_mid  ramp_mid  sky130_fd_pr__pfet_01v8     w=16    l=4     as=4.64  ad=4.64  ps=32.6 pd=32.6  $ unit geometry, to the floor
-xsplit19 floor     vsplit    ramp_mid  ramp_mid  sky130_fd_pr__pfet_01v8     w=16    l=4     as=4.64  ad=4.64  ps=32.6 pd=32.6  $ unit geometry, to the floor
-xsplit20 floor     vsplit    ramp_mid  ramp_mid  sky130_fd_pr__pfet_01v8     w=16    l=4     as=4.64  ad=4.64  ps=32.6 pd=32.6  $ unit geometry, to the floor
-xsplit21 floor     vsplit    ramp_mid  ramp_mid  sky130_fd_pr__pfet_01v8     w=16    l=4     as=4.64  ad=4.64  ps=32.6 pd=32.6  $ unit geometry, to the floor
+* The splitters share one n-well tied to their common source, so they carry
+* no body effect. Only their matching sets the ratio, so they are small
+* (16 um^2, 0.3 % sigma on 17/21), and the split settles within 0.03 LSB
+* of a code step. Units of the core's geometry left 0.6 LSB at ss_cold.
+xsplit1  source    vsplit    ramp_mid  ramp_mid  sky130_fd_pr__pfet_01v8     w=4     l=4     as=1.16  ad=1.16  ps=8.58 pd=8.58  $ to the ramp
+xsplit2  source    vsplit    ramp_mid  ramp_mid  sky130_fd_pr__pfet_01v8     w=4     l=4     as=1.16  ad=1.16  ps=8.58 pd=8.58  $ to the ramp
+xsplit3  source    vsplit    ramp_mid  ramp_mid  sky130_fd_pr__pfet_01v8     w=4     l=4     as=1.16  ad=1.16  ps=8.58 pd=8.58  $ to the ramp
+xsplit4  source    vsplit    ramp_mid  ramp_mid  sky130_fd_pr__pfet_01v8     w=4     l=4     as=1.16  ad=1.16  ps=8.58 pd=8.58  $ to the ramp
+xsplit5  source    vsplit    ramp_mid  ramp_mid  sky130_fd_pr__pfet_01v8     w=4     l=4     as=1.16  ad=1.16  ps=8.58 pd=8.58  $ to the ramp
+xsplit6  source    vsplit    ramp_mid  ramp_mid  sky130_fd_pr__pfet_01v8     w=4     l=4     as=1.16  ad=1.16  ps=8.58 pd=8.58  $ to the ramp
+xsplit7  source    vsplit    ramp_mid  ramp_mid  sky130_fd_pr__pfet_01v8     w=4     l=4     as=1.16  ad=1.16  ps=8.58 pd=8.58  $ to the ramp
+xsplit8  source    vsplit    ramp_mid  ramp_mid  sky130_fd_pr__pfet_01v8     w=4     l=4     as=1.16  ad=1.16  ps=8.58 pd=8.58  $ to the ramp
+xsplit9  source    vsplit    ramp_mid  ramp_mid  sky130_fd_pr__pfet_01v8     w=4     l=4     as=1.16  ad=1.16  ps=8.58 pd=8.58  $ to the ramp
+xsplit10 source    vsplit    ramp_mid  ramp_mid  sky130_fd_pr__pfet_01v8     w=4     l=4     as=1.16  ad=1.16  ps=8.58 pd=8.58  $ to the ramp
+xsplit11 source    vsplit    ramp_mid  ramp_mid  sky130_fd_pr__pfet_01v8     w=4     l=4     as=1.16  ad=1.16  ps=8.58 pd=8.58  $ to the ramp
+xsplit12 source    vsplit    ramp_mid  ramp_mid  sky130_fd_pr__pfet_01v8     w=4     l=4     as=1.16  ad=1.16  ps=8.58 pd=8.58  $ to the ramp
+xsplit13 source    vsplit    ramp_mid  ramp_mid  sky130_fd_pr__pfet_01v8     w=4     l=4     as=1.16  ad=1.16  ps=8.58 pd=8.58  $ to the ramp
+xsplit14 source    vsplit    ramp_mid  ramp_mid  sky130_fd_pr__pfet_01v8     w=4     l=4     as=1.16  ad=1.16  ps=8.58 pd=8.58  $ to the ramp
+xsplit15 source    vsplit    ramp_mid  ramp_mid  sky130_fd_pr__pfet_01v8     w=4     l=4     as=1.16  ad=1.16  ps=8.58 pd=8.58  $ to the ramp
+xsplit16 source    vsplit    ramp_mid  ramp_mid  sky130_fd_pr__pfet_01v8     w=4     l=4     as=1.16  ad=1.16  ps=8.58 pd=8.58  $ to the ramp
+xsplit17 source    vsplit    ramp_mid  ramp_mid  sky130_fd_pr__pfet_01v8     w=4     l=4     as=1.16  ad=1.16  ps=8.58 pd=8.58  $ to the ramp
+xsplit18 floor     vsplit    ramp_mid  ramp_mid  sky130_fd_pr__pfet_01v8     w=4     l=4     as=1.16  ad=1.16  ps=8.58 pd=8.58  $ to the floor
+xsplit19 floor     vsplit    ramp_mid  ramp_mid  sky130_fd_pr__pfet_01v8     w=4     l=4     as=1.16  ad=1.16  ps=8.58 pd=8.58  $ to the floor
+xsplit20 floor     vsplit    ramp_mid  ramp_mid  sky130_fd_pr__pfet_01v8     w=4     l=4     as=1.16  ad=1.16  ps=8.58 pd=8.58  $ to the floor
+xsplit21 floor     vsplit    ramp_mid  ramp_mid  sky130_fd_pr__pfet_01v8     w=4     l=4     as=1.16  ad=1.16  ps=8.58 pd=8.58  $ to the floor
 
 * splitter gate, a follower of pb, which holds ramp_mid 0.56 to 0.62 V
 * below vdd, inside the core sources' drain range, and follows pb through a
 * code step. At ss_cold its sink runs out of headroom and the gate sits near
 * 0.06 V, which still leaves the two units saturated. The follower sits in
-* deep n-well with body tied to source. The line carries 7 pF of splitter
-* gates, which the follower alone would take about 25 us to pull down from
-* vdd at the start, so it is held at ground while init is high and the
-* follower lifts it to its level within a few microseconds after.
+* deep n-well with body tied to source. The follower alone would pull the
+* splitter gates down from vdd only slowly at the start, so the line is held
+* at ground while init is high and the follower lifts it to its level within
+* a few microseconds after.
 xvsfol  vdd       pb        vsplit    vsplit    sky130_fd_pr__nfet_01v8     w=8     l=1     as=2.32  ad=2.32  ps=16.6 pd=16.6  $ 4 I_f, low impedance for the splitter gates
 xvssnk  vsplit    nbias     vss       vss       sky130_fd_pr__nfet_01v8     w=4     l=4     as=1.16  ad=1.16  ps=8.58 pd=8.58  $ 4 I_f from the nbias line, no cascode for headroom at ss_cold
 xvsoff  vsplit    cal_en    vdd       vdd       sky130_fd_pr__pfet_01v8     w=0.42  l=0.5   as=0.122 ad=0.122 ps=1.42 pd=1.42  $ splitter off after calibration

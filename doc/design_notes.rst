@@ -64,17 +64,31 @@ both halves. Every branch holds one pfet VSG between a current source and a
 sink, which keeps ss_cold at 1.62 V working.
 
 The class-AB devices need their drain 0.1 V or more below vdd, so a second
-level copy a_j, made by a wide short pfet (five fingers of W = 16 um,
-L = 0.5 um) at I_f, sits 0.24 V above g_j. The class-AB devices are gated
-from a_j and run at the same current density as the translinear devices.
-The shift was measured as 0.16 to 0.21 V for such devices against the
-exponential unit, within 5 mV over the three corners. The copies a2l and a2r
-gate only the class-AB devices of the second states, which set the common
-mode, so they run at I_f/2 (one finger of W = 40 um). Their sources and sinks
-are W = 7.63 um and W = 2.21 um rather than half of the unit, because the
-kit's narrow-channel shift made half-width devices 5 % strong (pfet) and 10 %
-weak (nfet). The source and the sink then agree within 1.4 % of I_f at the
-three corners (core bench operating points).
+level copy a_j, made by a wide short pfet (W = 40 um, L = 0.5 um) at I_f/2,
+sits 0.24 V above g_j. The class-AB devices are gated from a_j and run at the
+same current density as the translinear devices. The shift was measured as
+0.16 to 0.21 V for such devices against the exponential unit, within 5 mV
+over the three corners. Half-current sources and sinks are W = 7.63 um and
+W = 2.21 um rather than half of the unit, because the kit's narrow-channel
+shift made half-width devices 5 % strong (pfet) and 10 % weak (nfet). The
+source and the sink then agree within 1.4 % of I_f at the three corners
+(core bench operating points).
+
+Every copy runs at I_f/2 except the g copies of the second states. A g copy
+at I_f/2 is one W = 12 um half, so it keeps the unit's density. A g copy's
+lag raises the loop's Q and with it the -3 dB frequency, and an a copy's lag
+lowers it. With both copies of the first states at I_f/2 the two nearly
+cancel: the core's -3 dB frequency at a fixed code moved by -0.7, -0.5 and
+-0.4 % at ss_cold, tt and ff_hot (core bench, schematic), where the g copies
+of the second states alone at I_f/2 moved it by +2.0, +5.2 and +7.8 %
+(section 3). Those stay at I_f.
+
+At an input node the class-AB device carries whatever the sources leave
+over, so the sinks set the copy currents, and the a copy's sink sets the
+level of uL against vdd and with it the input gain (0.7 dB for 11 % of its
+current, core bench at tt). Its width, W = 2.12 um, centres the gain, and its source is a
+little weaker than the sink so that the class-AB device never carries less
+than uL.
 
 Every exponential device is described in the schematic as the two halves
 of W = 12 um that the layout draws. Two W = 12 um devices carry 4.1 % more
@@ -89,7 +103,7 @@ states.
 ------------------
 
 The input node sits on an nfet diode (uL) and a pfet diode from level s
-(uR), so iin = uL - uR by KCL. Level s is set by a replica stack at I_f and
+(uR), so iin = uL - uR by KCL. Level s is set by a replica stack at I_f/2 and
 held by a flipped follower: the follower runs at a fixed I_f/2 and a pfet
 supplies the rest of the 2 uR that the input and copy branches draw. At
 I_f the follower's pfet cut off once 2 uR fell below I_f, at 7.5 I_f of
@@ -254,6 +268,16 @@ to 0.5 % would take about 40 times their area, which the pb line would carry
 as gate capacitance. This is a limit of the copy scheme itself, and the
 cutoff_mismatch row stays open in signoff/pending.
 
+A second set of core runs printed each node's net constant current (its pb
+sources less the nb sinks of its copies) from the operating point of every
+sample (schematic, tt, 32 samples, seed 7). The net current has about
+3.3 % of I_f sigma on every node, a single pb source 1.56 % and a single nb
+sink 1.18 %. A linear fit of the -3 dB frequency on the six nodes' currents
+leaves 1.5 % of its 3.1 % sigma unexplained, and a fit of the gain leaves
+0.22 of 0.46 dB, so the node currents explain about three quarters of the
+variance of each. The rest belongs to the exponential devices, the
+splitter and the readers.
+
 3. Calibration
 ==============
 
@@ -273,9 +297,43 @@ through a mirror of eight reference and thirteen ramp units, so k = 13/8.
 k was set with the extracted core, whose level copies' poles lower the
 cutoff: with k = 5/3 the calibrated cutoff sat at 23.83, 23.43 and
 25.07 kHz at tt, ss_cold and ff_hot, and with k = 13/8 at 24.33, 24.02 and
-25.72 kHz (response runs, extracted core). The spread over temperature, about
+25.72 kHz (response runs, extracted core). With the input copies at I_f/2
+the same runs gave 24.50, 23.95 and 25.61 kHz at codes 30, 57 and 8. The spread over temperature, about
 7 %, is outside the 1.5 % systematic budget, and its causes (n of the 64:1
 span against the core's, and the poles' spread) are not corrected yet.
+
+The level copies' share of the spread was found with the core bench on the
+schematic. Running the g copies of one pair of state nodes at I_f/2 (one
+W = 12 um half as the diode) leaves every quiescent current within 3 %, but
+moves the core's -3 dB frequency as the table below gives. The lag of a
+copy raises the loop's Q and with it the -3 dB frequency, and the lag grows
+towards ff_hot, so the copies as drawn lower the cutoff by a corner-dependent
+amount of several percent. A faster copy costs current (section 2.4), and the
+replica cannot model the lag, so this term is not corrected.
+
+.. list-table::
+   :header-rows: 1
+
+   * - g copies at I_f/2
+     - ss_cold
+     - tt
+     - ff_hot
+   * - g1l, g1r
+     - +2.2 %
+     - +3.8 %
+     - +5.0 %
+   * - g2l, g2r
+     - +2.0 %
+     - +5.2 %
+     - +7.8 %
+   * - all six, with gul and gur
+     - +4.5 %
+     - +9.5 %
+     - +13.6 %
+   * - gul and gur only
+     - +0.2 %
+     - +0.4 %
+     - +0.5 %
 
 kf_cal drives the reset phases from the clock: ramp_short shorts the ramp
 capacitor in the first reset cycle, so a reset moves no charge through it,
