@@ -169,51 +169,57 @@ The THD column comes from a scratch variant of the bench with a full-scale
 2.4 Supply current
 ------------------
 
-The table gives the quiescent current of each block in units of I_f at tt.
-The core figures come from the operating point of benches/core.sp, one
-supply source per block, on the schematic. The rest is the powerup bench's
-quiescent current in the CI run (4.38 uA at code 30, I_f = 96.9 nA, with
-the core extracted) less the core, so it holds kf_dac, kf_replica and
-kf_comp together.
+The table gives the quiescent current of each block in units of I_f at tt,
+with no input and the clock stopped after calibration. The figures come from
+a scratch copy of the powerup bench with one supply source per block, on the
+extracted core with the other blocks' schematics: the earlier column at code
+30 (I_f = 96.9 nA, 4.38 uA in all), the present one at code 31
+(I_f = 97.9 nA, 3.88 uA in all).
 
 .. list-table::
    :header-rows: 1
 
    * - Block
-     - First cut
+     - Earlier
      - Now
      - Budget
    * - kf_split
-     - 8.0
-     - 6.2
+     - 6.21
+     - 5.47
      - 6
    * - kf_integ
-     - 23.1
-     - 22.5
+     - 22.78
+     - 18.66
      - 18
    * - kf_diff
-     - 13.1
-     - 11.6
+     - 11.79
+     - 11.44
      - 12
-   * - kf_dac, kf_replica, kf_comp
-     - 4.6
-     - 4.9
-     - 3.9
+   * - kf_dac
+     - 4.42
+     - 4.05
+     - 3.9 (with kf_replica and kf_comp)
+   * - kf_replica, kf_comp
+     - 0.01
+     - 0.01
+     -
    * - total
-     - 49.7
      - 45.2
+     - 39.6
      - 40
 
-The splitter's replica runs at I_f and its cascode gates at I_f/2. The
-differencer's standing current is 4.5 I_f, where full scale needs 4, and its
-cascode gate runs at I_f/2. With I_O = 4 I_f the core alone gave -42.9 dBc
-at ff_hot, short of the 3 dB margin, so it stays at 4.5. The level copies
-of kf_integ take 10 of its 22.5 units. Halving the copies a1l and a1r as
-well moved the core's -3 dB frequency by -4.7 %, since they also drive the
-differencer's readers, and halving the input copies aul and aur moved the
-gain by 0.2 dB, since their shift scales the input. The powerup bench reads
-the quiescent current with no input and the clock stopped, and prints the
-current with a DC input of 2 I_Q beside it.
+Every level copy of kf_integ runs at I_f/2 except the g copies of the
+second states (section 2.1), which saves 4 units. The splitter's replica
+stack runs at I_f/2 and its nfet cascode gate at about I_f/4; the pfet
+cascode gate stays at I_f/2, because at I_f/4 the core alone lost 0.9 dB of
+THD at ff_hot. The differencer's standing current is 4.33 I_f, where full
+scale needs 4; at 4 I_f the core alone gave -41.8 dBc at ss_cold, and at
+4.15 I_f -43.9 dBc at ff_hot with little room. Its cascode gate stays at
+I_f/2, since at I_f/4 ss_cold fell to -32 dBc. kf_dac opens the dump
+switches of its unused legs when cal_en falls (kf_dac's 0.35 units of dump
+current). kf_dac's 1.03 units of iptat are the bench's own PTAT current.
+The powerup bench also prints the current with a DC input of 2 I_Q
+(idd_dc_ua).
 
 2.5 Random part of the cutoff
 -----------------------------
@@ -256,27 +262,24 @@ each sigma is uncertain by about 20 %.
      - 3.6
      - 0.26
 
-The pb sources of the level copies dominate. Each state node takes I_f per
+The level copies' sources and sinks lead. Each state node takes I_f per
 copy from a pb source and returns it through an nb sink, so their mismatch
 leaves a constant current on the node. On the first states it acts as
 damping that the prototype does not have, and on the second states as an
 error in b1, and both move the gain and the -3 dB frequency together, which
-is the correlation seen in the whole circuit. The pb sources work in weak
-inversion with 0.11 to 0.24 V across them, so only area lowers their
-mismatch. Their share is about 3.2 % (the first two rows), and bringing it
-to 0.5 % would take about 40 times their area, which the pb line would carry
-as gate capacitance. This is a limit of the copy scheme itself, and the
-cutoff_mismatch row stays open in signoff/pending.
+is the correlation seen in the whole circuit. The sources and sinks work in
+weak inversion with 0.07 to 0.24 V across them, so only area lowers their
+mismatch.
 
 A second set of core runs printed each node's net constant current (its pb
 sources less the nb sinks of its copies) from the operating point of every
-sample (schematic, tt, 32 samples, seed 7). The net current has about
-3.3 % of I_f sigma on every node, a single pb source 1.56 % and a single nb
-sink 1.18 %. A linear fit of the -3 dB frequency on the six nodes' currents
-leaves 1.5 % of its 3.1 % sigma unexplained, and a fit of the gain leaves
-0.22 of 0.46 dB, so the node currents explain about three quarters of the
-variance of each. The rest belongs to the exponential devices, the
-splitter and the readers.
+sample (schematic, tt, seed 7). A single pb source spreads by 1.56 % and a
+single nb sink by 1.18 % sigma (32 samples), and the nodes' net currents by
+2.9 to 4.1 % of I_f (96 samples). A linear fit on the sums of the two halves' net
+currents explains 56 % of the variance of the -3 dB frequency and 73 % of
+that of the gain. An earlier fit over 32 samples with nine terms had given
+about three quarters for both, which overstated the first. Section 7 takes
+the analysis further.
 
 3. Calibration
 ==============
@@ -289,24 +292,33 @@ so the follower's VGS cancels. The threshold pair, its copy and the
 replica's nfet lines take core units from pb.
 
 The ramp capacitor is the core's 10 pF plus 0.22 pF, the mean wiring and
-well capacitance that extraction finds on a core state node, and the matched
-gate load of the exponential devices. Its lower plate follows a copy of the
-low node through a flipped follower, so a low node still settling after a
-code step moves the ramp with it. The ramp current comes from the DAC's iramp
-through a mirror of eight reference and thirteen ramp units, so k = 13/8.
-k was set with the extracted core, whose level copies' poles lower the
-cutoff: with k = 5/3 the calibrated cutoff sat at 23.83, 23.43 and
-25.07 kHz at tt, ss_cold and ff_hot, and with k = 13/8 at 24.33, 24.02 and
-25.72 kHz (response runs, extracted core). With the input copies at I_f/2
-the same runs gave 24.50, 23.95 and 25.61 kHz at codes 30, 57 and 8. The spread over temperature, about
-7 %, is outside the 1.5 % systematic budget, and its causes (n of the 64:1
-span against the core's, and the poles' spread) are not corrected yet.
+well capacitance that extraction finds on a core state node, less the
+0.78 pF that the comparator's input adds, and the ramp node carries the
+matched gate load of the exponential devices. Its lower plate follows a copy
+of the low node through a flipped follower, so a low node still settling
+after a code step moves the ramp with it.
+
+The ramp current comes from two units of the core's geometry on pb, so it
+shares the pb diode, its feed and the DAC with the core's sources, and its
+error against them is that of two core units. A splitter of 21 small
+identical units in their own well sends 17 shares to the ramp and 4 to the
+floor, so k = 2 x 17/21 = 34/21. The first cut took the ramp current from a
+separate 16 um^2 copy of the DAC's sum diode through a mirror of 3 um^2
+units, an estimated 4 % sigma of the ramp current against the core's (from
+the device areas and the single-device sigmas of the core bench). k was set with
+the extracted core, whose level copies lower the cutoff at a given I_f by
+about 5 %. The calibrated cutoff is 24.60, 24.03 and 25.88 kHz at tt,
+ss_cold and ff_hot at codes 31, 59 and 9 (response runs, extracted core),
+and every release lies within 0.28 mV of the low node. The spread over the
+corners, about 7.5 %, is outside the 1.5 % systematic budget, and its causes
+(the level copies' lag below, and n of the 64:1 span against the core's)
+are not corrected yet.
 
 The level copies' share of the spread was found with the core bench on the
 schematic. Running the g copies of one pair of state nodes at I_f/2 (one
 W = 12 um half as the diode) leaves every quiescent current within 3 %, but
-moves the core's -3 dB frequency as the table below gives. The lag of a
-copy raises the loop's Q and with it the -3 dB frequency, and the lag grows
+moves the core's -3 dB frequency as the table below gives (copies of the
+earlier design, all at I_f). The lag of a g copy raises the loop's Q and with it the -3 dB frequency, and the lag grows
 towards ff_hot, so the copies as drawn lower the cutoff by a corner-dependent
 amount of several percent. A faster copy costs current (section 2.4), and the
 replica cannot model the lag, so this term is not corrected.
@@ -341,8 +353,18 @@ and ramp_settle holds the ramp on the follower from the second cycle until
 the falling edge before release. kf_dac drives pb through an amplifier from
 the diode's drain while reg_en is high, so pb follows a code step within
 the reset. benches/code_step.sp steps the code by 16 LSB both ways at the
-reset edge and reads the ramp current at release: the error was 0.002 LSB
-or less at tt and ff_hot and 0.013 LSB at ss_cold (extracted core, k = 13/8).
+reset edge and reads the ramp current at release: the error was 0.001 LSB
+at tt and 0.026 LSB at ss_cold (extracted core, k = 34/21).
+
+The pb amplifier's loop is checked by benches/pb_loop.sp, which copies
+kf_dac from the netlist under test with the amplifier's output on a pin of
+its own, loads pb and nb with gate area equal to the core's, and breaks the
+loop for .ac by voltage and current injection. It gave 66 to 72 degrees of
+phase margin and 0.7 to 1.5 MHz of unity-gain frequency over codes 0 and 63
+at the three corners, and pb moves by 13 to 18 uV between the search and
+operation (unit current -0.02 to -0.03 %), because the amplifier's offset
+reaches pb only through the diode's drain conductance. The row
+stability_pb_amplifier holds 45 degrees.
 The code register takes the comparator's decision on the falling edge after
 the sample, init lasts 12 cycles, and done comes 144 us after en.
 
@@ -493,7 +515,65 @@ The random part is about 5.5 % sigma, against the 1.2 % budget, and is led
 by the level copies of the core (section 2.5). At ss_cold 7 of the 48
 samples end on code 63, so the trim range runs out there as well.
 
-7. Design failures
+7. Rows still open
+==================
+
+Two rows that hold the filter over mismatch stay open in signoff/pending,
+with the attempts below. The figures name their runs. Samples of different
+netlists are different draws, so a sigma from 16 samples is uncertain by
+about 18 %.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Cutoff over mismatch
+     - Gain over mismatch
+   * - 1. Exponential devices as common-centroid halves, comparator sized
+       for 1 mV, ramp from 13 mirror units (CI run, 16 samples at tt)
+     - 22.43 to 25.91 kHz, 5 outside
+     - -0.95 to +1.08 dB, 6 outside
+   * - 2. pb sources at 4 times and nb sinks at 1.6 times the area (core
+       bench, schematic, 16 samples)
+     - core 3.6 % sigma, no gain
+     - core 0.26 dB sigma
+   * - 3. Strong-inversion pb sources, W/L = 1/40 as three L = 20 um devices
+       in series (core bench, schematic)
+     - not viable: 0.45 V needed across each source, the node leaves 0.24 V
+     -
+   * - 4. Level copies at lower current or larger area in several variants
+       (core bench, schematic, 96 samples at tt)
+     - core 2.87 % sigma at best, against 2.95 %
+     - core 0.30 dB sigma at best, against 0.51 dB
+   * - 5. Ramp current from two core units on pb through a splitter, first
+       states' copies at I_f/2 (response bench, extracted core, 16 samples
+       at tt)
+     - 22.88 to 26.43 kHz, 2 outside, 3.5 % sigma
+     - -0.35 to +0.72 dB, 1 outside, 0.31 dB sigma
+
+Attempt 4 printed each node's net constant current in every sample. About
+60 % of its variance is common to all nodes and comes from the one pb diode
+and the one nb diode that every copy shares; the rest comes from each
+node's own sources and sinks. The -3 dB frequency moves by +0.23 % per % of
+I_f on the sum of the first states' node currents and by -0.47 % on the
+second states', and the gain by -0.065 dB per % on the first states'. With
+ideal copy currents the core alone still spreads by 1.9 % and 0.24 dB
+(exponential devices, readers and class-AB devices), so neither row can be
+closed by the copies alone. Inside kf_integ the node currents cannot cancel
+by construction: a diode whose source is the state node draws its current
+from it, a follower trades the current error for an offset of similar size,
+and a nulling loop needs a reference with the same mismatch. A reference of
+four units for each of nb and its feed brought the core to 2.63 % and
+0.30 dB in the same runs, at 3 units of I_f more supply current, which the
+supply_current row cannot carry.
+
+The calibration path was the other large term. Attempt 5 removed the
+separate copy of the DAC's sum and the small mirror units from the ramp
+current (section 3), which took the whole filter from 4.5 % (CI run of
+attempt 1) to 3.5 % sigma,
+now close to the core's own 3 %. The remaining spread is the core's.
+
+8. Design failures
 ==================
 
 The failures below were met while designing and were fixed as described.
@@ -642,6 +722,37 @@ Supply rejection fell on the extracted core
   puts 186 to 248 fF on them to the substrate, unequal between the halves
   (v2l 236 fF, v2r 248 fF), so ripple drives a differential current into
   them. Not fixed yet: the halves' wiring and wells need to be balanced.
+
+The pb loop had little phase margin
+  The loop that regulates pb integrates twice, through the amplifier into
+  the pb load and through the diode into its drain node. With 0.29 pF on the
+  drain that node's pole sat at the crossover, which left 38 to 43 degrees
+  (pb_loop bench, worst at code 63). The drain now carries 0.65 pF, which
+  gives 66 to 72 degrees.
+
+Opening the dump legs at done moved the output
+  With the DAC's dump switches opened by reg_en, the unused legs' drains rose
+  to vdd at done and kicked the iptat line by 0.67 mV at ss_cold, and the
+  output left its 1 % band until 144.0 us. They open with cal_en, three
+  cycles earlier while pb is still regulated.
+
+A series-stacked level copy read low
+  Two W = 12 um fingers in series as a copy at I_f/4 sat 8 to 10 mV below
+  the unit pair, because the kit's models do not treat a series stack as one
+  longer device, and the core's cutoff fell from 24.0 to 18.5 kHz (core
+  bench). A copy that gates translinear devices keeps the unit's geometry
+  and density, so it is one finger at I_f/2 at least.
+
+A long-channel level copy drifted with the corner
+  A W = 12.88 um, L = 8 um copy pair trimmed to zero offset at tt drifted by
+  -1.8 and +2.2 mV at ss_cold and ff_hot, because the threshold's length
+  dependence moves with the process corner. The copies stay on the unit.
+
+The ramp splitter was slow
+  The first splitter of the ramp current used 21 units of the core's
+  geometry. Their common node and gate line left 0.61 LSB at release after
+  a 16 LSB code step at ss_cold (code_step bench). Units of 16 um^2 leave
+  0.03 LSB and still hold the ratio within 0.3 %.
 
 vlnggen named its library ".so"
   ngspice vlnggen names its library after the first .v argument, and with

@@ -370,9 +370,11 @@ the plan to one reviewer who had no part in them and ran no simulation.
      - 4.06 uA at tt is 43.8 units against the 40-unit budget, and matching
        the ramp node to the extracted core raises every bias by 0.8 to
        2.4 %.
-     - None yet. Halving a1l and a1r moved the -3 dB frequency by -4.7 %
-       (design notes, section 2.4), and kf_dac is above its budget.
-     - powerup, row supply_current (signoff/pending).
+     - Every level copy runs at I_f/2 except the g copies of the second
+       states, the splitter's replica at I_f/2, the differencer at
+       4.33 I_f, and kf_dac opens its unused legs after calibration:
+       39.6 units, 3.88 uA at tt (design notes, section 2.4).
+     - powerup, row supply_current.
    * - W2
      - serious
      - The core integrates on 10 pF plus 186 to 248 fF of extracted
@@ -385,9 +387,12 @@ the plan to one reviewer who had no part in them and ran no simulation.
      - pb comes from the amplifier during the search and from the diode
        after done, so the amplifier's offset (0.8 to 1.4 mV sigma for a
        35 um^2 tail) moves the cutoff by 1.5 to 2.7 % sigma.
-     - None yet. The amplifier should regulate the diode's drain with the
-       diode's gate on pb in both states.
-     - cutoff_mismatch (signoff/pending); stability_pb_amplifier.
+     - No change needed. The diode's current is set by its feed in both
+       states, and the offset reaches pb only through the diode's drain
+       conductance: pb moves by 13 to 18 uV and the unit current by -0.02
+       to -0.03 % between search and operation (pb_loop bench, extracted
+       core).
+     - pb_loop bench at the three corners; row stability_pb_amplifier.
    * - W4
      - minor
      - The splitter's follower carried a fixed I_f, but its load 2 uR falls
