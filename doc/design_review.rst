@@ -400,3 +400,111 @@ the plan to one reviewer who had no part in them and ran no simulation.
      - The follower runs at I_f/2 with the replica's density, and holds up
        to 15.75 I_f.
      - thd at every corner; benches/block_kf_split_step.sp (design run).
+
+5. Review of the third round of changes
+=======================================
+
+The changes of this round (level copies at I_f/2, the input copies' trimmed
+sinks, the differencer at 4.33 I_f, the splitter's replica at I_f/2, the ramp
+current from core units on pb through a splitter, the pb loop's
+compensation, and the DAC's legs opened after calibration) were given with
+the specification and the plan to a reviewer who had no part in them and
+ran no simulation. That review stopped after the three findings X1 to X3, so
+a second reviewer was given the changes that X1 to X3 do not cover.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 10 30 30 25
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix or reason for none
+     - Covered by
+   * - X1
+     - serious
+     - The cutoff spreads by 3.5 % sigma over 16 samples against the
+       1.2 % budget. The ramp rests on two core units, about 1 % of cutoff
+       by itself.
+     - Not fixed. The core alone spreads by about 3 % (design notes,
+       section 7), so the ramp's share is small beside it. More ramp units
+       would take the ramp's share to about 0.8 %.
+     - cutoff_mismatch (signoff/pending).
+   * - X2
+     - serious
+     - The calibrated cutoff runs from -3.9 % at ss_cold to +3.5 % at
+       ff_hot against the 1.5 % systematic budget, so a cold sample with
+       its random part can leave the 6 % limit.
+     - Not fixed. The level copies' lag and n of the threshold's span are
+       the causes (design notes, section 3). The second states' a copies
+       ran at I_f/2 before this round as well.
+     - cutoff at the three corners; cutoff_mismatch (signoff/pending).
+   * - X3
+     - minor
+     - k moves by one share in 17, about 6 % of cutoff, so tt cannot be
+       centred better than about 3 %.
+     - The count 17 of 21 was chosen to balance the margins at ss_cold
+       and ff_hot (0.53 and 0.62 kHz), not to centre tt. A finer step
+       needs more units.
+     - cutoff at the three corners.
+   * - Y1
+     - serious
+     - If cal_en fell inside the last ramp, the kick of the opening dump
+       switches would bias the last bit.
+     - No failing case. kf_cal lowers cal_en when it enters its done state,
+       after the last ramp's decision and reset (rtl/kf_cal.sv), which is
+       also what powers the replica and comparator down.
+     - function rows and the response bench's code at every corner.
+   * - Y2
+     - serious
+     - Output settling after the dump switches open has 4 to 5 us of
+       margin, and the kick grows with the number of unused legs and with
+       vdd.
+     - Not changed. ff_hot (code 9, 54 legs dumped, 1.98 V) settles at
+       146.2 us and tt at 145.2 us (powerup bench). The crossings were not
+       run with this change.
+     - calibration_time at the three corners.
+   * - Y3
+     - serious
+     - Half-area sources, sinks and g copies raise each copy's current
+       mismatch by about sqrt 2.
+     - Accepted for the supply current. The first states' copies at I_f/2
+       took the core alone from 3.2 to 3.7 % sigma of its -3 dB frequency
+       and from 0.42 to 0.38 dB of gain (core bench, schematic, 96
+       samples), and the whole filter, with the new ramp source, spreads by
+       3.5 % and 0.31 dB.
+     - cutoff_mismatch, gain_mismatch (signoff/pending); supply_rejection.
+   * - Y4
+     - minor
+     - The gain rests on width-trimmed half-current devices whose
+       narrow-channel correction may drift with temperature.
+     - The extracted core gives 0.10, -0.17 and 0.28 dB at tt, ss_cold and
+       ff_hot (response bench).
+     - gain at the three corners; gain_mismatch.
+   * - Y5
+     - minor
+     - I_O = 4.33 I_f leaves 8 % over full scale, which gain error and I_O
+       error share, and one-sided clipping costs THD quickly beyond it.
+     - The whole filter gives -44.3 dBc at ff_hot, the highest gain. With
+       I_O = 4 I_f the core alone gave -41.8 dBc at ss_cold.
+     - thd at the three corners.
+   * - Y6
+     - minor
+     - Supply current leaves 3 % of margin, and a re-centred cutoff or a
+       code one LSB higher takes up to 2 % of it.
+     - Accepted; 3.88 uA at tt (code 31).
+     - supply_current at tt.
+   * - Y7
+     - minor
+     - Copies at half current add shot and flicker noise, and the input's
+       a copy is in the passband.
+     - Not analysed by device; the dynamic_range row holds it at every
+       corner.
+     - dynamic_range.
+   * - Y8
+     - minor
+     - The pb loop's margin was shown on a lumped load at codes 0 and 63
+       only, without the boost state or the crossings.
+     - Not run at the crossings or in the boost state. The bench's load
+       was updated to the present core and replica (2580 um^2 on pb).
+     - stability_pb_amplifier at the three corners.

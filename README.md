@@ -16,7 +16,7 @@ clock and not on C, n or temperature.
              +-------------------------+  pb, nb (I_f lines)
              |         kf_dac          |---------------------------+
              +-------------------------+                           |
-                    | iramp       | icmp                           |
+                    | pb          | icmp                           |
              +-------------+  +---------+                          |
              | kf_replica  |->| kf_comp |-> cmp -> kf_cal (logic)  |
              +-------------+  +---------+                          |
@@ -33,7 +33,7 @@ clock and not on C, n or temperature.
 | kf_split | design/kf_split.spice | translinear class-AB splitter, iin = uL - uR, level s held by a flipped follower |
 | kf_integ | design/kf_integ.spice | four log-domain integrators with level copies, class-AB coupling, halves shorted during init |
 | kf_diff | design/kf_diff.spice | cascoded mirror differencer, outp - outn = x1L - x1R |
-| kf_replica | design/kf_replica.spice | ramp at 13/8 I_f on a node matched to the extracted core, 64:1 threshold pair, clocked reset phases |
+| kf_replica | design/kf_replica.spice | ramp at 34/21 I_f from core units on pb, on a node matched to the extracted core, 64:1 threshold pair, clocked reset phases |
 | kf_comp | design/kf_comp.spice | preamplified comparator for 1 mV offset sigma, about 2.7 uA during calibration |
 | kf_cal | rtl/kf_cal.sv | successive-approximation search, 16-cycle ramp per bit, clock gated when done |
 | kologfilter | design/kologfilter.spice | top level, estimated wire loads on the nets outside the drawn core |
