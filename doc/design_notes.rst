@@ -117,7 +117,13 @@ the block bench, and benches/block_kf_split_step.sp in
 benches/design_runs.toml up to +2 FS): on the extracted block s settles
 within 1 mV in 1.1 to 2.5 us, with a second peak of about a quarter of the
 first after the +2 FS step at ss_cold, and the follower's drain keeps
-0.17 V at ss_cold. No loop-gain bench shows its phase margin yet.
+0.17 V at ss_cold. benches/split_loop.sp breaks the loop at the feed pfet's
+gate in a copy of kf_split from the netlist under test (extracted) and
+injects voltage and current there. At DC inputs of -FS, zero and +FS it
+gave 47 to 65 degrees of phase margin at 0.9 to 3.2 MHz over the three
+corners (worst 47.2 degrees at +FS, ss_cold); at +FS and ff_hot the feed
+pfet is off and the loop gain stays below one. The row
+stability_split_follower holds 45 degrees.
 
 The nfet and pfet diodes of the input do not share n, so uL uR is not held
 at I_Q^2. A DC sweep of the splitter alone at tt gave uL uR / I_Q^2 from

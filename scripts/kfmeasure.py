@@ -6,8 +6,9 @@
 
 Each command reads a table written by ngspice's wrdata (time and value
 columns in pairs) and prints figures as "name = number". A missing, empty or
-garbled table raises an error and exits non-zero. The pb-loop command runs its
-own deck first, on a copy of kf_dac whose pb amplifier output is cut open.
+garbled table raises an error and exits non-zero. The pb-loop and split-loop
+commands run their own deck first, on a copy of kf_dac whose pb amplifier
+output is cut open, or of kf_split whose follower loop is cut open.
 """
 
 import argparse
@@ -208,6 +209,43 @@ def cut_pb_loop(text):
     return "\n".join([".subckt kf_dac_loop " + " ".join(header[2:]) + " pb_loop"] + body + [".ends kf_dac_loop", ""])
 
 
+def cut_split_loop(text):
+    """kf_split_loop: kf_split with its follower's node x on an extra pin and
+    the gate of the feed pfet (the lvt pfet from vdd to s gated by x) on a
+    last pin x_loop."""
+    lines = text.splitlines()
+    starts = [index for index, line in enumerate(lines) if re.match(r"\.subckt\s+kf_split\s", line, re.I)]
+    if len(starts) != 1:
+        raise MeasureError(f"{len(starts)} definitions of kf_split in the netlist")
+    start = starts[0]
+    ends = [index for index in range(start + 1, len(lines)) if re.match(r"\.ends\b", lines[index], re.I)]
+    if not ends:
+        raise MeasureError("kf_split has no .ends")
+    end = ends[0]
+    header_end = start
+    while header_end + 1 < end and lines[header_end + 1].startswith("+"):
+        header_end += 1
+    header = " ".join([lines[start]] + [line[1:] for line in lines[start + 1:header_end + 1]]).split()
+    if any("=" in word for word in header):
+        raise MeasureError("kf_split's pin list is not a plain list")
+    body = []
+    moved = 0
+    for line in lines[header_end + 1:end]:
+        words = line.split()
+        if (len(words) >= 6 and words[0][0].lower() == "x" and words[5].lower().endswith("pfet_01v8_lvt")
+                and words[2].lower() == "x" and sorted(word.lower() for word in (words[1], words[3])) == ["s", "vdd"]):
+            words[2] = "x_loop"
+            moved += 1
+            line = " ".join(words)
+        body.append(line)
+    if moved != 1:
+        raise MeasureError(f"found {moved} lvt pfets from vdd to s gated by x in kf_split, expected one")
+    if "x" in [word.lower() for word in header[2:]]:
+        raise MeasureError("kf_split already has a pin x")
+    return "\n".join([".subckt kf_split_loop " + " ".join(header[2:]) + " x x_loop"] + body
+                     + [".ends kf_split_loop", ""])
+
+
 def read_complex(path):
     """Frequency and one complex response from a wrdata table of its real and
     imaginary parts."""
@@ -381,6 +419,59 @@ def run_pb_loop(arguments):
     print(f"handover_peak_pct = {np.max(np.abs(falling / before - 1)) * 100:.3f}")
 
 
+def run_ngspice(folder, deck, timeout):
+    """Runs a deck in folder and returns its log; any error fails."""
+    try:
+        done = subprocess.run(["ngspice", "-b", deck], cwd=folder, capture_output=True, text=True, timeout=timeout)
+    except subprocess.TimeoutExpired:
+        raise MeasureError(f"ngspice ran past {timeout:g} s")
+    log = done.stdout + done.stderr
+    with open(os.path.join(folder, os.path.splitext(deck)[0] + ".log"), "w") as handle:
+        handle.write(log)
+    errors = [line for line in log.splitlines() if re.search(r"\berror\b", line, re.I)]
+    if done.returncode != 0 or errors:
+        raise MeasureError(f"ngspice failed (exit {done.returncode}): {errors[:1]}")
+    return log
+
+
+def run_split_loop(arguments):
+    paths = {name: os.environ.get(name) for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR")}
+    if not all(paths.values()):
+        raise MeasureError("needs SIGNOFF_HEADER, SIGNOFF_NETLIST and SIGNOFF_DIR from signoff")
+    folder = paths["SIGNOFF_DIR"]
+    with open(paths["SIGNOFF_NETLIST"]) as handle:
+        cut = cut_split_loop(handle.read())
+    with open(os.path.join(folder, "kf_split_loop.spice"), "w") as handle:
+        handle.write(cut)
+    with open(os.path.join(folder, "corner.spice"), "w") as handle:
+        handle.write(f".include {paths['SIGNOFF_HEADER']}\n")
+    shutil.copy(arguments.deck, os.path.join(folder, "split_loop.sp"))
+    run_ngspice(folder, "split_loop.sp", arguments.timeout)
+
+    results = []
+    for level in arguments.levels:
+        frequency, voltage_ratio = read_complex(os.path.join(folder, f"loop_voltage_{level}"))
+        again, current_ratio = read_complex(os.path.join(folder, f"loop_current_{level}"))
+        if len(again) != len(frequency) or np.any(again != frequency):
+            raise MeasureError(f"input {level}: the two injection runs have different frequencies")
+        gain = loop_gain(voltage_ratio, current_ratio)
+        peak = float(np.max(np.abs(gain)))
+        if np.all(np.isfinite(gain)) and peak < 1:
+            # The feed pfet is off at this level and the follower alone holds s.
+            print(f"loop_gain_peak_{level} = {peak:.4f}")
+            print(f"input {level}: loop gain below one over the record, no crossover")
+            continue
+        unity, margin, gain_margin = loop_margins(frequency, gain)
+        results.append((level, unity, margin, gain_margin))
+        print(f"unity_gain_khz_{level} = {unity * 1e-3:.2f}")
+        print(f"phase_margin_deg_{level} = {margin:.2f}")
+        if gain_margin is not None:
+            print(f"gain_margin_db_{level} = {gain_margin:.2f}")
+    level, unity, margin, _ = worst_margin(results)
+    print(f"unity_gain_khz = {unity * 1e-3:.2f}")
+    print(f"phase_margin_deg = {margin:.2f}")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     commands = parser.add_subparsers(dest="command", required=True)
@@ -420,6 +511,13 @@ def main(argv=None):
     loop.add_argument("--relative", type=float, default=1e-3)
     loop.add_argument("--timeout", type=float, default=120)
     loop.set_defaults(run=run_pb_loop)
+
+    split = commands.add_parser("split-loop")
+    split.add_argument("deck")
+    split.add_argument("--levels", nargs="+", default=["minus", "zero", "plus"],
+                       help="input levels the deck writes loop records for")
+    split.add_argument("--timeout", type=float, default=120)
+    split.set_defaults(run=run_split_loop)
 
     arguments = parser.parse_args(argv)
     if os.environ.get("SIGNOFF_DIR"):

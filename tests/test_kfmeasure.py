@@ -328,3 +328,31 @@ def test_pb_loop_without_signoff_fails(monkeypatch):
     for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"):
         monkeypatch.delenv(name, raising=False)
     assert kfmeasure.main(["pb-loop", "benches/pb_loop.sp"]) == 2
+
+
+def test_split_cut_moves_only_the_feed_gate():
+    cut = kfmeasure.cut_split_loop((CASES / "split_loop_netlist.spice").read_text()).splitlines()
+    assert cut[0].split() == [".subckt", "kf_split_loop", "vdd", "vss", "pb", "nb", "iin", "ul", "ur", "x", "x_loop"]
+    assert cut[-1] == ".ends kf_split_loop"
+    devices = {line.split()[0]: line.split() for line in cut if line.startswith("X")}
+    assert devices["X0"][1:5] == ["vdd", "x_loop", "s", "vdd"]
+    assert devices["X2"][3] == "x"
+    assert devices["X4"][2] == "x"
+
+
+def test_split_cut_of_the_design():
+    cut = kfmeasure.cut_split_loop((DESIGN / "kf_split.spice").read_text())
+    assert cut.count(" x_loop ") == 1
+    assert cut.splitlines()[0].split()[-2:] == ["x", "x_loop"]
+
+
+def test_split_cut_without_the_feed_fails():
+    text = (CASES / "split_loop_netlist.spice").read_text().replace("X0 vdd x s", "X0 vdd x s2")
+    with pytest.raises(kfmeasure.MeasureError):
+        kfmeasure.cut_split_loop(text)
+
+
+def test_split_cut_with_two_feeds_fails():
+    text = (CASES / "split_loop_netlist.spice").read_text().replace("X4 mb x s s", "X4 vdd x s s")
+    with pytest.raises(kfmeasure.MeasureError):
+        kfmeasure.cut_split_loop(text)
