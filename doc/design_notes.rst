@@ -120,7 +120,7 @@ first after the +2 FS step at ss_cold, and the follower's drain keeps
 0.17 V at ss_cold. benches/split_loop.sp breaks the loop at the feed pfet's
 gate in a copy of kf_split from the netlist under test (extracted) and
 injects voltage and current there. At DC inputs of -FS, zero and +FS it
-gave 47 to 65 degrees of phase margin at 0.9 to 3.2 MHz over the three
+gave 47 to 65 degrees of phase margin at 0.86 to 3.2 MHz over the three
 corners (worst 47.2 degrees at +FS, ss_cold); at +FS and ff_hot the feed
 pfet is off and the loop gain stays below one. The row
 stability_split_follower holds 45 degrees.
