@@ -42,11 +42,15 @@ xmrc  ur   cn   mr   vss  sky130_fd_pr__nfet_01v8_lvt  w=16 l=1    as=4.64 ad=4.
 * Level s
 * ---------------------------------------------------------------------------
 xfb   x    pb   vdd  vdd  sky130_fd_pr__pfet_01v8      w=8  l=4    as=2.32 ad=2.32 ps=16.6 pd=16.6  $ I_f/2, so the loop holds down to a load of I_f/2
-xf1   x    gs   s    vss  sky130_fd_pr__nfet_01v8_lvt  w=5  l=1    as=1.45 ad=1.45 ps=10.6 pd=10.6  $ follower at the replica's density
+xf1   x    gs   s    vss  sky130_fd_pr__nfet_01v8_lvt  w=25 l=1    as=7.25 ad=7.25 ps=50.6 pd=50.6 $ follower at the replica's density
 xf2   s    x    vdd  vdd  sky130_fd_pr__pfet_01v8_lvt  w=30 l=0.5  as=8.7  ad=8.7  ps=60.6 pd=60.6 $ feeds the load, so the follower's current stays fixed
 
+* The replica stack stands 1.5 V high. The follower and its replica run at
+* a fifth of their first density, so that gs sits lower and xq1 stays in
+* saturation at 1.62 V and 0 C; out of saturation it passes the supply
+* ripple to gs and s.
 xq1   gs   pb   vdd  vdd  sky130_fd_pr__pfet_01v8      w=7.63 l=4  as=2.21 ad=2.21 ps=15.9 pd=15.9  $ I_f/2, the replica at the density of its quarter-width devices
-xrf   gs   gs   sr   vss  sky130_fd_pr__nfet_01v8_lvt  w=5  l=1    as=1.45 ad=1.45 ps=10.6 pd=10.6  $ follower replica, same size and current
+xrf   gs   gs   sr   vss  sky130_fd_pr__nfet_01v8_lvt  w=25 l=1    as=7.25 ad=7.25 ps=50.6 pd=50.6 $ follower replica, same size and current
 xrb   xr   xr   sr   sr   sky130_fd_pr__pfet_01v8_lvt  w=4  l=8    as=1.16 ad=1.16 ps=8.58 pd=8.58  $ b replica, quarter width at I_f/2
 xra   xr   xr   vss  vss  sky130_fd_pr__nfet_01v8_lvt  w=4  l=8    as=1.16 ad=1.16 ps=8.58 pd=8.58  $ a replica, quarter width at I_f/2
 

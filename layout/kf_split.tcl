@@ -18,8 +18,8 @@ set sizes {
     {xmac   nfet_01v8_lvt   16   1    1   ul    cn    mu    vss}
     {xmdc   nfet_01v8_lvt   16   1    1   d     cn    md    vss}
     {xmrc   nfet_01v8_lvt   16   1    1   ur    cn    mr    vss}
-    {xf1    nfet_01v8_lvt   5    1    1   x     gs    s     vss}
-    {xrf    nfet_01v8_lvt   5    1    1   gs    gs    sr    vss}
+    {xf1    nfet_01v8_lvt   25   1    5   x     gs    s     vss}
+    {xrf    nfet_01v8_lvt   25   1    5   gs    gs    sr    vss}
     {xcn2   nfet_01v8_lvt   0.42 20   1   cn    cn    vss   vss}
     {xst    nfet_01v8       0.42 4    1   iin   iin   ma    vss}
     {xcp1u  nfet_01v8       3    1    1   cp    nb    cpm   vss}
