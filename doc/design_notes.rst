@@ -122,8 +122,10 @@ gate in a copy of kf_split from the netlist under test (extracted) and
 injects voltage and current there. At DC inputs of -FS, zero and +FS it
 gave 47 to 65 degrees of phase margin at 0.86 to 3.2 MHz over the three
 corners (worst 47.2 degrees at +FS, ss_cold); at +FS and ff_hot the feed
-pfet is off and the loop gain stays below one. The row
-stability_split_follower holds 45 degrees.
+pfet is off and the loop gain stays below one. With the follower and its
+replica at a fifth of their first density (W = 25 um, for supply rejection,
+section 7) the same bench gives 47.5 to 66 degrees, worst 47.5 degrees at
+zero input, tt. The row stability_split_follower holds 45 degrees.
 
 The nfet and pfet diodes of the input do not share n, so uL uR is not held
 at I_Q^2. A DC sweep of the splitter alone at tt gave uL uR / I_Q^2 from
@@ -492,8 +494,9 @@ Neither is mended yet, and the residue is listed in signoff/pending.
 
 ``make mismatch`` runs the response bench over 48 samples of another draw
 than CI's (seed 48) at tt and at ss_cold, on the extracted core. Its run on
-this tree gave the figures below, and it ends with an error because the
-rows are missed.
+the tree with the ramp current from core units on pb (before the splitter's
+follower went to a fifth of its density, which moves neither row) gave the
+figures below; it ends with an error because the rows are missed.
 
 .. list-table::
    :header-rows: 1
@@ -502,30 +505,34 @@ rows are missed.
      - tt
      - ss_cold
    * - Cutoff mean, sigma (kHz)
-     - 24.38, 1.34 (5.5 %)
-     - 23.85, 1.36 (5.7 %)
+     - 24.38, 1.21 (5.0 %)
+     - 23.63, 1.22 (5.2 %)
    * - Cutoff range (kHz), samples outside 23.5 to 26.5
-     - 21.23 to 27.13, 15
-     - 20.67 to 27.04, 22
+     - 21.83 to 27.49, 13
+     - 20.98 to 26.84, 21
    * - Gain mean, sigma (dB)
-     - 0.09, 0.52
-     - -0.04, 0.58
+     - 0.16, 0.39
+     - -0.10, 0.44
    * - Gain range (dB), samples outside 0.5 dB
-     - -0.93 to 1.23, 18
-     - -1.17 to 1.23, 21
+     - -0.89 to 1.15, 8
+     - -1.32 to 0.96, 11
    * - Codes
-     - 21 to 39
-     - 46 to 63
+     - 22 to 39
+     - 48 to 63
 
-The random part is about 5.5 % sigma, against the 1.2 % budget, and is led
-by the level copies of the core (section 2.5). At ss_cold 7 of the 48
+The random part is about 5 % sigma, against the 1.2 % budget, and is led
+by the level copies of the core (section 2.5); the 16 samples of CI's draw
+gave 3.5 %, lower than the 18 % uncertainty of a 16-sample sigma
+explains, so CI's draw understates the spread.
+The gain sigma fell from 0.52 to 0.39 dB at tt with the node-1 copies at
+I_f/2 and the single-half exponential units. At ss_cold 9 of the 48
 samples end on code 63, so the trim range runs out there as well.
 
 7. Rows still open
 ==================
 
 Two rows that hold the filter over mismatch stay open in signoff/pending,
-with the attempts below. The figures name their runs. Samples of different
+with the attempts below, and so does supply rejection. The figures name their runs. Samples of different
 netlists are different draws, so a sigma from 16 samples is uncertain by
 about 18 %.
 
@@ -578,6 +585,36 @@ separate copy of the DAC's sum and the small mirror units from the ramp
 current (section 3), which took the whole filter from 4.5 % (CI run of
 attempt 1) to 3.5 % sigma,
 now close to the core's own 3 %. The remaining spread is the core's.
+
+Supply rejection is the third open row. Its attempts, each with the ripple
+bench at ss_cold over its 8 mismatch samples on the extracted core (the
+corner that misses worst), against 32.53 to 36.03 dB with all 8 outside for
+the tree before them:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Supply rejection at ss_cold
+   * - 1. Trunks of kf_integ and kf_diff ordered so that each half's nets
+       have their mirror image's neighbours, over matched spans (a branch of
+       the layout, not kept)
+     - worst sample 1.5 to 2 dB lower than with the first order, whose
+       asymmetry cancels part of the ripple carried by the standing input
+       current; the order went back
+   * - 2. Splitter's follower and its replica at a tenth of their density
+       (W = 50 um), so that the replica's pfet source stays in saturation
+     - 36.42 to 41.83 dB, 4 outside; the follower loop's phase margin fell
+       to 45.5 degrees at tt (split_loop bench)
+   * - 3. The same at a fifth of their density (W = 25 um), kept
+     - 35.68 to 40.36 dB, 4 outside; phase margin 47.5 degrees at tt
+
+Attempt 3 halved the ripple current that reaches the input (7.9 to 13.7 nA
+against 13.2 to 19.4 nA), which shows that level s followed the supply
+through the replica's source. The remaining part enters through the core's
+state nodes (section 8, "Supply rejection fell on the extracted core"); a
+tenth of the density gains a further 0.7 to 1.5 dB only, at 2 degrees of the
+follower loop's margin, so the row stays open.
 
 8. Design failures
 ==================
@@ -727,7 +764,10 @@ Supply rejection fell on the extracted core
   The state nodes ride on vdd through their capacitors, and the extraction
   puts 186 to 248 fF on them to the substrate, unequal between the halves
   (v2l 236 fF, v2r 248 fF), so ripple drives a differential current into
-  them. Not fixed yet: the halves' wiring and wells need to be balanced.
+  them. A further path was level s, whose replica's pfet source left
+  saturation at 1.62 V and 0 C; the follower and its replica now run at a
+  fifth of their density, which halved the ripple current at the input.
+  The state nodes' part is not fixed (section 7).
 
 The pb loop had little phase margin
   The loop that regulates pb integrates twice, through the amplifier into
