@@ -51,22 +51,24 @@ three corners, or over the mismatch samples where the row has them.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
-| Cutoff after calibration | 23.5 to 26.5 kHz | 23.83 to 25.40 kHz | ss_cold to ff_hot | met |
-| Cutoff, 16 mismatch samples | 23.5 to 26.5 kHz | 22.43 to 25.91 kHz | tt | missed (5 of 16) |
-| Passband gain at 1 kHz | -0.5 to 0.5 dB | 0.10 dB | ff_hot | met |
-| Passband gain, 16 mismatch samples (own row) | -0.5 to 0.5 dB | -0.95 to 1.08 dB | tt | missed (6 of 16) |
-| THD at full scale, 1 kHz | -40 dBc max | -44.3 dBc | ff_hot | met |
-| Supply rejection, 8 mismatch samples per corner | 40 dB min | 33.2 dB | ss_cold sample 1 | missed (15 of 24) |
-| Dynamic range (.noise estimate) | 60 dB min | 61.9 dB | ff_hot | met |
-| Calibration and settling | 150 us max | 143.5 us | every corner | met |
-| Supply current, quiescent | 4 uA max | 4.38 uA | tt | missed |
-| Whole circuit, gain at 25 kHz, typical | -3.58 to -2.53 dB | -3.32 dB | tt | met |
-| Whole circuit, gain at 25 kHz | -3.58 to -2.53 dB | -3.49 to -2.96 dB | all corners | met |
+| Cutoff after calibration | 23.5 to 26.5 kHz | 23.93 to 25.88 kHz | ss_cold to ff_hot | met |
+| Cutoff, 16 mismatch samples | 23.5 to 26.5 kHz | 22.86 to 26.41 kHz, 3.2 % sigma | tt | missed (1 of 16) |
+| Passband gain at 1 kHz | -0.5 to 0.5 dB | 0.28 dB | ff_hot | met |
+| Passband gain, 16 mismatch samples (own row) | -0.5 to 0.5 dB | -0.61 to 0.76 dB, 0.37 dB sigma | tt | missed (4 of 16) |
+| THD at full scale, 1 kHz | -40 dBc max | -44.4 dBc | ff_hot | met |
+| Supply rejection, 8 mismatch samples per corner | 40 dB min | 35.7 dB | ss_cold sample 3 | missed (7 of 24) |
+| Dynamic range (.noise estimate) | 60 dB min | 61.2 dB | ff_hot | met |
+| Calibration and settling | 150 us max | 146.2 us | ff_hot | met |
+| Supply current, quiescent | 4 uA max | 3.89 uA | tt | met |
+| Whole circuit, gain at 25 kHz, typical | -3.58 to -2.53 dB | -3.18 dB | tt | met |
+| Whole circuit, gain at 25 kHz | -3.58 to -2.53 dB | -3.40 to -2.76 dB | all corners | met |
 | Comparator offset sigma, 16 samples (own row) | 1 mV max | 0.53 mV | tt | met |
-| THD at 8 I_Q (stretch) | -40 dBc max | -21.4 dBc | tt | missed |
+| pb loop phase margin (own row) | 45 deg min | 65.9 deg | tt | met |
+| Splitter follower phase margin (own row) | 45 deg min | 47.5 deg | tt | met |
+| THD at 8 I_Q (stretch) | -40 dBc max | -21.2 dBc | tt | missed |
 
-The calibrated codes are 57, 30 and 8 at ss_cold, tt and ff_hot. The
-supply current with a DC input of 2 I_Q is 4.87 uA at tt. The planted b1
+The calibrated codes are 59, 31 and 9 at ss_cold, tt and ff_hot. The
+supply current with a DC input of 2 I_Q is 4.38 uA at tt. The planted b1
 fault is caught by the typical function row, and the planted layout fault
 of kf_integ by its LVS. The model, the logic's bench, reset test and flow
 rows are not built yet. Every unmet row and unbuilt part is listed with its
@@ -78,14 +80,14 @@ corners in the same CI run.
 | Block | Area (um^2) | Worst gain at 1 kHz, extracted (dB) |
 |---|---|---|
 | kf_split | 13 414 | 0.01 |
-| kf_integ | 67 629 | -0.25 |
+| kf_integ | 67 629 | -0.38 |
 | kf_diff | 9 342 | -0.17 |
 
-The layouts are shown in doc/plots/BLOCK_layout.png. The signoff runs of the
-CI took 25.4 minutes of wall time on 8 cores, while other design runs
-shared the machine for part of it. The longest single bench runs, the tone
-benches (distortion and system), took about 3 minutes each in that run,
-more than the 60 s aimed at.
+The layouts are shown in doc/plots/BLOCK_layout.png. The CI run took 29.8
+minutes of wall time on 8 cores and 141 minutes of CPU time, while other
+design runs shared the machine for all of it. The longest single bench runs
+in that run were the system bench at tt (9.2 minutes), and the noise and
+powerup benches at tt (6.6 minutes each), far more than the 60 s aimed at.
 
 ## 3. Use
 
