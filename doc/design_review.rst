@@ -508,3 +508,36 @@ a second reviewer was given the changes that X1 to X3 do not cover.
      - Not run at the crossings or in the boost state. The bench's load
        was updated to the present core and replica (2580 um^2 on pb).
      - stability_pb_amplifier at the three corners.
+
+6. Cases found in runs after the third review
+=============================================
+
+These failing cases came from the ripple bench rather than from a review.
+The table keeps them in the same form.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - Severity
+     - Failing case
+     - Fix or reason for none
+     - Covered by
+   * - Z1
+     - serious
+     - At 1.62 V and 0 C the pfet source of the splitter's replica stack
+       kept 44 mV, left saturation, and passed supply ripple to level s and
+       the input node. Every ss_cold sample missed 40 dB (32.5 to 36.0 dB,
+       ripple bench, 8 samples).
+     - The follower and its replica run at a fifth of their density, which
+       halved the ripple current at the input (35.7 to 40.4 dB at ss_cold),
+       at 0.8 degrees of the follower loop's margin.
+     - supply_rejection (signoff/pending); stability_split_follower.
+   * - Z2
+     - serious
+     - The extracted state nodes carry unequal wiring capacitance to the
+       substrate (v2l 236 fF, v2r 248 fF), which turns supply ripple into a
+       differential current. The worst sample stays at 35.7 dB.
+     - Not fixed. A symmetric trunk order gave 1.5 to 2 dB less in the
+       worst sample and was not kept (design notes, section 7).
+     - supply_rejection (signoff/pending).
