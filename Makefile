@@ -6,7 +6,7 @@ PYTHON   ?= python3
 SIGNOFF  ?= signoff
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all build sim test unit signoff characterise comp-delay dac-lines pb-loop core mismatch crossings layout layout-plots clean
+.PHONY: all build sim test unit signoff characterise comp-delay dac-lines pb-loop core mismatch crossings layout layout-plots datasheet-plots clean
 
 all: build
 
@@ -94,6 +94,10 @@ mismatch: build layout
 crossings: build layout
 	$(SIGNOFF) sim benches/design_runs.toml block_kf_split block_kf_integ block_kf_diff dac_lines comp_delay core response \
 	  --corner ss_cold_hv,ff_hot_lv,ss_passives_low,ff_passives_high --samples 0 --out build/runs/crossings
+
+# Datasheet plots from the last sign-off run of the whole filter
+datasheet-plots:
+	$(PYTHON) scripts/datasheet_plots.py build/signoff/kologfilter/spec doc/plots
 
 clean:
 	rm -rf build

@@ -21,6 +21,7 @@ let idd_dc_ua = -idd_dc*1e6
 let idd_ua = -idd*1e6
 print done_us idd_ua idd_dc_ua
 wrdata settle.txt output
+wrdata calibration.txt v(xdut.ramp) v(xdut.xrep.floor) v(cmp) v(done)
 .include $ROOT/benches/releases.ctl
 .endc
 .end
