@@ -23,6 +23,15 @@ print offset_na
 wrdata response_ac.txt vdb(response)
 
 * ---------------------------------------------------------------------------
+* Supply current at a DC input of full scale
+* ---------------------------------------------------------------------------
+alter iin dc = $&const.fs
+op
+let idd_fs_ua = -1e6*i(vsup)
+print idd_fs_ua
+alter iin dc = 0
+
+* ---------------------------------------------------------------------------
 * Before calibration, at the code that the DAC holds from reset
 * ---------------------------------------------------------------------------
 alter vf5 dc = $&const.vddv
