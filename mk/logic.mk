@@ -10,7 +10,7 @@ LOGIC_COSIM  := build/kf_cal_cosim
 LOGIC_VVP    := build/kf_cal_tb.vvp
 LOGIC_LOG    := build/kf_cal_tb.log
 
-.PHONY: logic-build logic-test logic-lint
+.PHONY: logic-build logic-test logic-lint logic-bench logic-flow
 
 # ---------------------------------------------------------------------------
 # d_cosim library
@@ -44,3 +44,14 @@ logic-test: $(LOGIC_VVP)
 
 logic-lint:
 	verilator --lint-only -Wall --top-module kf_cal_cosim $(LOGIC_RTL) $(LOGIC_WRAP)
+
+# ---------------------------------------------------------------------------
+# Logic bench and flow, as signoff runs them
+# ---------------------------------------------------------------------------
+
+logic-bench:
+	$(SIGNOFF) sim signoff/kologfilter.toml logic --corner tt
+
+# The flow writes build/flow and takes about two minutes on two cores.
+logic-flow:
+	$(SIGNOFF) sim signoff/kologfilter.toml flow --corner tt
