@@ -31,8 +31,8 @@ set_max_transition 1.5 [current_design]
 set_input_delay 0.0 -clock clk [get_ports {en cmp}]
 
 # cmp has no relation to clk and is sampled by cmp_meta_q, whose clock edge
-# ends the ramp. Its wire is held to 10 ns, under 0.1 LSB of ramp time, so
-# the sampling instant stays that of the clock; hold is meaningless here.
+# ends the ramp. Its path is held to 10 ns, under 0.1 LSB of ramp time, so
+# the sampling instant stays that of the clock. Hold has no meaning for it.
 set_max_delay 10.0 -ignore_clock_latency -from [get_ports cmp]
 set_false_path -hold -from [get_ports cmp]
 
