@@ -159,7 +159,9 @@ module kf_cal_model_tb;
                 $sformatf("%s: code %0d, expected %0d", when, abort_code[index], AbortTarget));
   endtask
 
-  task automatic abort_case(input int index, input int cycles_high, input string when);
+  // phase is {init, cal_en, ramp_rst, done} just before en falls
+  task automatic abort_case(input int index, input int cycles_high, input logic [3:0] phase,
+                            input string when);
     en_phase();
     abort_en[index] = 1'b1;
     if (cycles_high > 0) begin
@@ -169,6 +171,8 @@ module kf_cal_model_tb;
       repeat (HoldCycles) @(posedge clk);
     end
     en_phase();
+    expect_true({abort_init[index], abort_cal_en[index], abort_rst[index], abort_done[index]} === phase,
+                $sformatf("not in the intended phase before en fell %s", when));
     abort_en[index] = 1'b0;
     #1;
     expect_true(abort_idle(index), $sformatf("outputs not idle 1 ns after en fell %s", when));
@@ -180,17 +184,10 @@ module kf_cal_model_tb;
     finished = finished + 1;
   endtask
 
-  initial abort_case(0, 4, "in the start window");
-  initial abort_case(1, 66, "in the third ramp");
-  initial abort_case(2, 0, "after done");
-
   // The third ramp runs from edge 64 to 80 after en.
-  initial begin : ramp_abort_phase
-    wait (abort_en[1] === 1'b1);
-    repeat (66) @(posedge clk);
-    #1;
-    expect_true(abort_cal_en[1] === 1'b1 && abort_rst[1] === 1'b0, "not in a ramp before en falls");
-  end
+  initial abort_case(0, 4, 4'b1100, "in the start window");
+  initial abort_case(1, 66, 4'b0100, "in the third ramp");
+  initial abort_case(2, 0, 4'b0001, "after done");
 
   // ---------------------------------------------------------------------------
   // Targets and edges
