@@ -24,6 +24,8 @@ module kf_model #(
   parameter real C_STATE_R        = 10.22e-12,
   parameter real N_CORE_L         = 2.2,
   parameter real N_CORE_R         = 2.2,
+  parameter real N_CORE_SLOPE     = 0.0,
+  parameter real UNIT_REFERENCE   = 100.0e-9,
   parameter real B1               = 1.41421356,
   parameter real SPLIT_RATIO      = 2.0,
   parameter real OUTPUT_GAIN      = 1.0,
@@ -32,6 +34,7 @@ module kf_model #(
   parameter real K_RAMP           = 34.0 / 21.0,
   parameter real C_RAMP           = 10.22e-12,
   parameter real N_THRESHOLD      = 2.2,
+  parameter real N_THRESHOLD_SLOPE = 0.0,
   parameter real THRESHOLD_RATIO  = 64.0,
   parameter real RESET_LEVEL_V    = 0.0,
   parameter real HOLD_TAU_NS      = 100.0,
@@ -91,6 +94,14 @@ module kf_model #(
   endfunction
 
   // ---------------------------------------------------------------------------
+  // Log slope against density, n = n0 + dn ln(I_f / I_ref)
+  // ---------------------------------------------------------------------------
+
+  function automatic real log_slope(input real base, input real slope, input real unit);
+    return base + slope * $ln(unit / UNIT_REFERENCE);
+  endfunction
+
+  // ---------------------------------------------------------------------------
   // Core equations of one half
   // ---------------------------------------------------------------------------
   //   x1' = w0 (x2 - x1 x1o / I_f)
@@ -133,8 +144,8 @@ module kf_model #(
 
     unit_l = unit_current * UNIT_RATIO_L;
     unit_r = unit_current * UNIT_RATIO_R;
-    w0l    = w0(unit_l, C_STATE_L, N_CORE_L);
-    w0r    = w0(unit_r, C_STATE_R, N_CORE_R);
+    w0l    = w0(unit_l, C_STATE_L, log_slope(N_CORE_L, N_CORE_SLOPE, unit_l));
+    w0r    = w0(unit_r, C_STATE_R, log_slope(N_CORE_R, N_CORE_SLOPE, unit_r));
     ul     = split_left(input_current, SPLIT_RATIO * unit_current);
     ur     = ul - input_current;
 
@@ -179,7 +190,7 @@ module kf_model #(
   // In reset the short puts the ramp on the floor, then the hold switch
   // lets it settle towards the low node's image, which it leaves at release
   // with the residue RESET_LEVEL_V.
-  //   cmp rises t_d after ramp > n V_T ln 64 + offset
+  //   cmp rises t_d after ramp > n V_T ln 64 + offset, n at the pair's I_f
   // The crossing is placed within the step by linear interpolation, so the
   // step size does not quantise the search.
 
@@ -187,8 +198,9 @@ module kf_model #(
     real previous, trip, crossing_ns;
     logic above;
 
-    previous = ramp;
-    trip     = threshold + CMP_OFFSET_V;
+    previous  = ramp;
+    threshold = log_slope(N_THRESHOLD, N_THRESHOLD_SLOPE, unit_current) * Vt * $ln(THRESHOLD_RATIO);
+    trip      = threshold + CMP_OFFSET_V;
     if (!cal_en) begin
       ramp = RESET_LEVEL_V;
     end else if (ramp_rst) begin
@@ -233,7 +245,6 @@ module kf_model #(
 
   initial begin : run
     seed         = NOISE_SEED;
-    threshold    = N_THRESHOLD * Vt * $ln(THRESHOLD_RATIO);
     unit_current = unit_target('0, 1'b1);
     x1l          = unit_current;
     x1r          = unit_current;
