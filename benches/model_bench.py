@@ -292,9 +292,39 @@ def main():
     print(f"drift_pct = {kfmodel.worst_signed(drifts):.3f}")
 
 
+# ---------------------------------------------------------------------------
+# Calibration across temperature and iptat, on the model only
+# ---------------------------------------------------------------------------
+def sweep(run_folder, scales):
+    """Calibrates the model with the parameters of a typical bench run.
+
+    The run's parameter sets at 0, 27 and 70 C are taken as they are, and
+    iptat is scaled by each factor, as a resistor corner of the PTAT source
+    would scale it.
+    """
+    root = os.getcwd()
+    sets = {0: "model_0c_held", 27: "model_corner", 70: "model_70c_held"}
+    work = os.path.join(root, "build", "model", "sweep")
+    os.makedirs(work, exist_ok=True)
+    for temp, name in sets.items():
+        path = os.path.join(run_folder, name, "kf_model_params.svh")
+        if not os.path.isfile(path):
+            raise ModelError(f"no parameters at {path}; run make model-run first")
+        base = kfmodel.parse_overrides(open(path).read())
+        for scale in scales:
+            parameters = dict(base, IPTAT=base["IPTAT"] * scale)
+            label = f"t{temp}_iptat{int(round(scale * 100))}"
+            result = run_model(root, work, label, parameters)
+            print(f"model_code_{label} = {int(result['model_code'])}")
+            print(f"model_cutoff_khz_{label} = {result['model_f3db_khz']:.4f}")
+
+
 if __name__ == "__main__":
     try:
-        main()
-    except (ModelError, OSError, subprocess.SubprocessError) as error:
+        if len(sys.argv) > 1 and sys.argv[1] == "sweep":
+            sweep(sys.argv[2], [float(word) for word in sys.argv[3:]] or [0.9, 1.0, 1.1])
+        else:
+            main()
+    except (ModelError, OSError, subprocess.SubprocessError, IndexError, ValueError) as error:
         print(f"model_bench: error: {error}", file=sys.stderr)
         sys.exit(2)

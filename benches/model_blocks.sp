@@ -70,38 +70,39 @@ set supply = "$&supply_v"
 * capacitor's voltage (ramp over floor) is read 0.3 and 10.3 us after
 * release, and extrapolated back to release, so switch charge counts. The
 * pair, vhi and the floor are read 7 us into the ramp.
-foreach tc $tcorner 27
-  if $tc ne $tcorner
-    option temp=$tc
-    let level = $reference*($tc + 273.15)/($tcorner + 273.15)
-    alter ipt dc = $&level
-  end
-  if ($tc ne 27) or ($tcorner eq 27)
-    tran 5n 48u 0 20n
-    meas tran t_rel    when v(ramp_rst)=v(half) fall=1
-    meas tran t_cross  when v(ramp)=v(vhi) rise=1 from=25u
-    meas tran t_cmp    when v(cmp)=v(half) rise=1 from=25u
-    let cap = v(ramp) - v(xrep.floor)
-    meas tran ramp_a   find cap at=24.3u
-    meas tran ramp_b   find cap at=34.3u
-    meas tran low_m    find v(xrep.low) at=31u
-    meas tran high_m   find v(xrep.high) at=31u
-    meas tran vhi_m    find v(vhi) at=31u
-    meas tran floor_m  find v(xrep.floor) at=31u
-    meas tran unit_m   find i(vmeter) at=31u
-    let slope    = (ramp_b - ramp_a)/10u
-    let ramp_rel = ramp_a - slope*(24.3u - t_rel)
-    let residue  = (high_m - low_m) - (vhi_m - floor_m - ramp_rel)
-    let pair     = high_m - low_m
-    let delay    = t_cmp - t_cross
-    let crossing = t_cmp - t_rel
-    echo "slope_t{$tc} = $&slope"
-    echo "residue_t{$tc} = $&residue"
-    echo "pair_ramp_t{$tc} = $&pair"
-    echo "delay_t{$tc} = $&delay"
-    echo "crossing_t{$tc} = $&crossing"
-    echo "unit_ramp_t{$tc} = $&unit_m"
-  end
+if $tcorner eq 27
+  set replica_temps = ( 27 )
+else
+  set replica_temps = ( $tcorner 27 )
+end
+foreach tc $replica_temps
+  option temp=$tc
+  let level = $reference*($tc + 273.15)/($tcorner + 273.15)
+  alter ipt dc = $&level
+  tran 5n 48u 0 20n
+  meas tran t_rel    when v(ramp_rst)=v(half) fall=1
+  meas tran t_cross  when v(ramp)=v(vhi) rise=1 from=25u
+  meas tran t_cmp    when v(cmp)=v(half) rise=1 from=25u
+  let cap = v(ramp) - v(xrep.floor)
+  meas tran ramp_a   find cap at=24.3u
+  meas tran ramp_b   find cap at=34.3u
+  meas tran low_m    find v(xrep.low) at=31u
+  meas tran high_m   find v(xrep.high) at=31u
+  meas tran vhi_m    find v(vhi) at=31u
+  meas tran floor_m  find v(xrep.floor) at=31u
+  meas tran unit_m   find i(vmeter) at=31u
+  let slope    = (ramp_b - ramp_a)/10u
+  let ramp_rel = ramp_a - slope*(24.3u - t_rel)
+  let residue  = (high_m - low_m) - (vhi_m - floor_m - ramp_rel)
+  let pair     = high_m - low_m
+  let delay    = t_cmp - t_cross
+  let crossing = t_cmp - t_rel
+  echo "slope_t{$tc} = $&slope"
+  echo "residue_t{$tc} = $&residue"
+  echo "pair_ramp_t{$tc} = $&pair"
+  echo "delay_t{$tc} = $&delay"
+  echo "crossing_t{$tc} = $&crossing"
+  echo "unit_ramp_t{$tc} = $&unit_m"
 end
 
 * ---------------------------------------------------------------------------

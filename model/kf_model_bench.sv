@@ -112,6 +112,89 @@ module kf_model_bench;
   endtask
 
   // ---------------------------------------------------------------------------
+  // Distortion of a tone, harmonics 2 to 5
+  // ---------------------------------------------------------------------------
+
+  task automatic tone_thd_dbc(input real frequency, input real amplitude, output real thd);
+    real start, phase, window_ns, power;
+    real in_phase[1:5];
+    real quadrature[1:5];
+
+    window_ns = $ceil(WindowNs * 1.0e-9 * frequency) / frequency * 1.0e9;
+    start     = $realtime;
+    for (int harmonic = 1; harmonic <= 5; harmonic++) begin
+      in_phase[harmonic]   = 0.0;
+      quadrature[harmonic] = 0.0;
+    end
+
+    while ($realtime - start < SettleNs + window_ns) begin
+      phase = 2.0 * Pi * frequency * ($realtime - start) * 1.0e-9;
+      iin   = amplitude * $sin(phase);
+      #(ToneStepNs);
+      if ($realtime - start > SettleNs) begin
+        phase = 2.0 * Pi * frequency * ($realtime - start) * 1.0e-9;
+        for (int harmonic = 1; harmonic <= 5; harmonic++) begin
+          in_phase[harmonic]   = in_phase[harmonic] + iout * $sin(harmonic * phase);
+          quadrature[harmonic] = quadrature[harmonic] + iout * $cos(harmonic * phase);
+        end
+      end
+    end
+    iin = 0.0;
+
+    power = 0.0;
+    for (int harmonic = 2; harmonic <= 5; harmonic++) begin
+      power = power + in_phase[harmonic] ** 2 + quadrature[harmonic] ** 2;
+    end
+    thd = 10.0 * $log10((power + 1.0e-60) / (in_phase[1] ** 2 + quadrature[1] ** 2));
+  endtask
+
+  // ---------------------------------------------------------------------------
+  // Records: linearity over amplitude, and a long output record
+  // ---------------------------------------------------------------------------
+  // A full-scale tone is 4 I_Q = 8 I_f peak. The long record is sampled every
+  // RecordStepNs for RecordSamples samples into the file named by +record.
+
+  localparam real RecordStepNs  = 1000.0;
+  localparam int  RecordSamples = 65536;
+  localparam real RecordToneHz  = 1007.080078125;
+
+  task automatic linearity_record();
+    real full_scale, thd;
+    real scales[6] = '{0.0625, 0.125, 0.25, 0.5, 1.0, 2.0};
+
+    full_scale = 8.0 * model.unit_current;
+    foreach (scales[index]) begin
+      tone_thd_dbc(PassbandHz, scales[index] * full_scale, thd);
+      $display("model_thd_dbc_fs%0d = %0.2f", int'(1000.0 * scales[index]), thd);
+    end
+  endtask
+
+  task automatic long_record(input string path);
+    int  file;
+    real full_scale, start;
+
+    file = $fopen(path, "w");
+    if (file == 0) begin
+      $display("Error: cannot write %s", path);
+      $finish(1);
+    end
+    full_scale = 8.0 * model.unit_current;
+    start      = $realtime;
+    for (int sample = -RecordSamples / 8; sample < RecordSamples; sample++) begin
+      repeat (int'(RecordStepNs / ToneStepNs)) begin
+        iin = full_scale * $sin(2.0 * Pi * RecordToneHz * ($realtime - start) * 1.0e-9);
+        #(ToneStepNs);
+      end
+      if (sample >= 0) begin
+        $fwrite(file, "%0.9e %0.9e\n", ($realtime - start) * 1.0e-9, iout);
+      end
+    end
+    $fclose(file);
+    iin = 0.0;
+    $display("model_record_samples = %0d", RecordSamples);
+  endtask
+
+  // ---------------------------------------------------------------------------
   // Sequence
   // ---------------------------------------------------------------------------
 
@@ -120,6 +203,7 @@ module kf_model_bench;
     real  amplitude, gain_1k, f_a, f_b, g_a, g_b, f_next;
     int   step;
     logic found;
+    string record;
 
     if ($value$plusargs("code=%d", value)) begin
       forced      = 1'b1;
@@ -140,6 +224,14 @@ module kf_model_bench;
     $display("model_done_us = %0.3f", ($realtime - EnDelayNs) / 1000.0);
     $display("model_code = %0d", code);
     #(20000.0);
+
+    if ($value$plusargs("record=%s", record)) begin
+      if (record == "linearity") begin
+        linearity_record();
+      end else begin
+        long_record(record);
+      end
+    end
 
     // passband and cutoff, small signal
     amplitude = 0.05 * model.unit_current;

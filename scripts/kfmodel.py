@@ -8,8 +8,11 @@ Every reader raises ModelError on a missing, repeated, garbled or
 non-finite figure, so that no parameter or figure is ever guessed.
 """
 
+import argparse
 import math
+import os
 import re
+import sys
 
 import numpy as np
 
@@ -156,3 +159,95 @@ def overrides(parameters):
     body = ", \\\n".join(lines)
     return ("// kf_model_params.svh  written by benches/model_bench.py\n"
             f"`define KF_MODEL_OVERRIDES \\\n{body}\n")
+
+
+def parse_overrides(text):
+    """The parameters of a kf_model_params.svh, as overrides() wrote them."""
+    if "`define KF_MODEL_OVERRIDES" not in text:
+        raise ModelError("no KF_MODEL_OVERRIDES macro")
+    parameters = {}
+    for name, word in re.findall(r"\.([A-Z][A-Z0-9_]*)\s*\(([^)]*)\)", text):
+        try:
+            value = float(word)
+        except ValueError:
+            raise ModelError(f"{name}: not a number: {word}")
+        if not math.isfinite(value) or name in parameters:
+            raise ModelError(f"{name}: not finite, or given twice")
+        parameters[name] = value
+    if not parameters:
+        raise ModelError("the macro holds no parameters")
+    return parameters
+
+
+# ---------------------------------------------------------------------------
+# Long record
+# ---------------------------------------------------------------------------
+def read_record(path):
+    """Time and value columns of the model's long record, uniformly sampled."""
+    if not os.path.isfile(path):
+        raise ModelError(f"no record at {path}")
+    try:
+        table = np.loadtxt(path, ndmin=2)
+    except ValueError as error:
+        raise ModelError(f"{path}: {error}")
+    if table.shape[1] != 2 or table.shape[0] < 64:
+        raise ModelError(f"{path}: needs two columns and 64 rows or more")
+    if not np.all(np.isfinite(table)):
+        raise ModelError(f"{path}: holds nan or inf")
+    steps = np.diff(table[:, 0])
+    if np.any(steps <= 0) or np.ptp(steps) > 1e-6 * steps.mean():
+        raise ModelError(f"{path}: not uniformly sampled")
+    return table[:, 0], table[:, 1]
+
+
+def spectrum(time, value, tone, band, harmonics=5):
+    """THD and signal over noise in the band, from a coherent record.
+
+    The tone must fall on a bin, so no window is needed. Bins of the tone's
+    harmonics are left out of the noise.
+    """
+    count = len(value)
+    step = time[1] - time[0]
+    resolution = 1.0 / (count * step)
+    tone_bin = tone / resolution
+    if abs(tone_bin - round(tone_bin)) > 1e-3 or round(tone_bin) < 1:
+        raise ModelError(f"the tone at {tone:g} Hz is not on a bin of {resolution:g} Hz")
+    tone_bin = int(round(tone_bin))
+    power = np.abs(np.fft.rfft(value - value.mean())) ** 2
+    harmonic_bins = [tone_bin * order for order in range(2, harmonics + 1) if tone_bin * order < len(power)]
+    distortion = sum(power[index] for index in harmonic_bins)
+    last = min(int(band / resolution), len(power) - 1)
+    noise_bins = [index for index in range(1, last + 1) if index != tone_bin and index not in harmonic_bins]
+    noise = sum(power[index] for index in noise_bins)
+    signal = power[tone_bin]
+    if signal <= 0:
+        raise ModelError("no tone in the record")
+    return 10 * math.log10(max(distortion, 1e-300) / signal), 10 * math.log10(signal / max(noise, 1e-300))
+
+
+def run_spectrum(arguments):
+    time, value = read_record(arguments.record)
+    thd, snr = spectrum(time, value, arguments.tone, arguments.band)
+    print(f"model_record_thd_dbc = {thd:.2f}")
+    print(f"model_record_snr_db = {snr:.2f}")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    commands = parser.add_subparsers(dest="command", required=True)
+    record = commands.add_parser("spectrum")
+    record.add_argument("record")
+    record.add_argument("--tone", type=float, default=1007.080078125)
+    record.add_argument("--band", type=float, default=25e3)
+    record.set_defaults(run=run_spectrum)
+    arguments = parser.parse_args(argv)
+    try:
+        arguments.run(arguments)
+    except ModelError as error:
+        print(f"kfmodel: error: {error}", file=sys.stderr)
+        return 2
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
