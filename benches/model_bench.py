@@ -2,13 +2,11 @@
 # ---------------------------------------------------------------------------
 # model_bench.py  model bench: block parameters, model and transistors
 # ---------------------------------------------------------------------------
-"""The model bench of kologfilter, run by signoff once per corner.
+"""Model bench of kologfilter, one corner per run of signoff.
 
-The block decks measure the DAC law, the threshold pair, the ramp and the
-comparator at 0, 27 and 70 C and the whole filter's cutoff at two codes.
-Their figures become the parameters of model/kf_model.sv, which then
-calibrates through rtl/kf_cal.sv in Icarus. The transistors calibrate in
-their own run, and their cutoff at the found code is the reference.
+The transistors search on the calibration blocks in a deck of their own,
+and the whole filter's cutoff at the code they find is the reference for
+the model's cutoff.
 """
 
 import os

@@ -6,49 +6,49 @@
 
 module kf_model #(
   // integration
-  parameter real STEP_NS          = 20.0,
-  parameter real TEMP_C           = 27.0,
+  parameter real STEP_NS           = 20.0,
+  parameter real TEMP_C            = 27.0,
 
   // DAC law, I_f = DAC_GAIN (DAC_FIXED + code) iptat / DAC_DIVIDER
-  parameter real IPTAT            = 100.0e-9,
-  parameter real DAC_GAIN         = 1.0,
-  parameter real DAC_FIXED        = 63.0,
-  parameter real DAC_DIVIDER      = 96.0,
-  parameter real DAC_TAU_NS       = 300.0,
-  parameter real UNIT_SHIFT_RUN   = 0.0,
+  parameter real IPTAT             = 100.0e-9,
+  parameter real DAC_GAIN          = 1.0,
+  parameter real DAC_FIXED         = 63.0,
+  parameter real DAC_DIVIDER       = 96.0,
+  parameter real DAC_TAU_NS        = 300.0,
+  parameter real UNIT_SHIFT_RUN    = 0.0,
 
   // core halves
-  parameter real UNIT_RATIO_L     = 1.0,
-  parameter real UNIT_RATIO_R     = 1.0,
-  parameter real C_STATE_L        = 10.22e-12,
-  parameter real C_STATE_R        = 10.22e-12,
-  parameter real N_CORE_L         = 2.2,
-  parameter real N_CORE_R         = 2.2,
-  parameter real N_CORE_SLOPE     = 0.0,
-  parameter real UNIT_REFERENCE   = 100.0e-9,
-  parameter real B1               = 1.41421356,
-  parameter real SPLIT_RATIO      = 2.0,
-  parameter real OUTPUT_GAIN      = 1.0,
+  parameter real UNIT_RATIO_L      = 1.0,
+  parameter real UNIT_RATIO_R      = 1.0,
+  parameter real C_STATE_L         = 10.22e-12,
+  parameter real C_STATE_R         = 10.22e-12,
+  parameter real N_CORE_L          = 2.2,
+  parameter real N_CORE_R          = 2.2,
+  parameter real N_CORE_SLOPE      = 0.0,
+  parameter real UNIT_REFERENCE    = 100.0e-9,
+  parameter real B1                = 1.41421356,
+  parameter real SPLIT_RATIO       = 2.0,
+  parameter real OUTPUT_GAIN       = 1.0,
 
   // replica ramp and threshold
-  parameter real K_RAMP           = 34.0 / 21.0,
-  parameter real C_RAMP           = 10.22e-12,
-  parameter real N_THRESHOLD      = 2.2,
+  parameter real K_RAMP            = 34.0 / 21.0,
+  parameter real C_RAMP            = 10.22e-12,
+  parameter real N_THRESHOLD       = 2.2,
   parameter real N_THRESHOLD_SLOPE = 0.0,
-  parameter real THRESHOLD_RATIO  = 64.0,
-  parameter real RESET_LEVEL_V    = 0.0,
-  parameter real HOLD_TAU_NS      = 100.0,
+  parameter real THRESHOLD_RATIO   = 64.0,
+  parameter real RESET_LEVEL_V     = 0.0,
+  parameter real HOLD_TAU_NS       = 100.0,
 
   // comparator
-  parameter real CMP_OFFSET_V     = 0.0,
-  parameter real CMP_DELAY_NS     = 270.0,
+  parameter real CMP_OFFSET_V      = 0.0,
+  parameter real CMP_DELAY_NS      = 270.0,
 
   // supply and noise, referred to the input
-  parameter real SUPPLY_RIPPLE_V  = 0.0,
-  parameter real SUPPLY_RIPPLE_HZ = 100.0e3,
-  parameter real SUPPLY_A_PER_V   = 0.0,
-  parameter real NOISE_DENSITY    = 0.0,
-  parameter int  NOISE_SEED       = 1
+  parameter real SUPPLY_RIPPLE_V   = 0.0,
+  parameter real SUPPLY_RIPPLE_HZ  = 100.0e3,
+  parameter real SUPPLY_A_PER_V    = 0.0,
+  parameter real NOISE_DENSITY     = 0.0,
+  parameter int  NOISE_SEED        = 1
 ) (
   input  logic       en, init, cal_en, reg_en,
   input  logic       ramp_rst, ramp_short, ramp_settle,
@@ -76,10 +76,10 @@ module kf_model #(
   // State
   // ---------------------------------------------------------------------------
 
-  real unit_current;
-  real x1l, x1r, x2l, x2r;
-  real ramp;
-  real threshold;
+  real  unit_current;
+  real  x1l, x1r, x2l, x2r;
+  real  ramp;
+  real  threshold;
   logic decision;
   int   seed;
 

@@ -24,7 +24,7 @@ module kf_model_bench;
   localparam real EnDelayNs     = 300.0;
   localparam real DoneLimitNs   = 200000.0;
   localparam real ToneStepNs    = 20.0;
-  localparam real SettleNs      = 60000.0;
+  localparam real SettleNs      = 200000.0;
   localparam real WindowNs      = 160000.0;
   localparam real PassbandHz    = 1000.0;
   localparam real Pi            = 3.14159265358979;
@@ -85,30 +85,26 @@ module kf_model_bench;
   // ---------------------------------------------------------------------------
 
   task automatic tone_gain_db(input real frequency, input real amplitude, output real gain);
-    real start, phase, in_phase, quadrature, periods, window_ns;
-    int  samples;
+    real phase, in_phase, quadrature;
+    int  settle_steps, window_steps;
 
-    periods   = $ceil(WindowNs * 1.0e-9 * frequency);
-    window_ns = periods / frequency * 1.0e9;
-    start     = $realtime;
-    in_phase   = 0.0;
-    quadrature = 0.0;
-    samples    = 0;
+    settle_steps = int'(SettleNs / ToneStepNs);
+    window_steps = int'($ceil(WindowNs * 1.0e-9 * frequency) / frequency * 1.0e9 / ToneStepNs);
+    in_phase     = 0.0;
+    quadrature   = 0.0;
 
-    while ($realtime - start < SettleNs + window_ns) begin
-      phase = 2.0 * Pi * frequency * ($realtime - start) * 1.0e-9;
+    for (int step = 0; step < settle_steps + window_steps; step++) begin
+      phase = 2.0 * Pi * frequency * real'(step) * ToneStepNs * 1.0e-9;
       iin   = amplitude * $sin(phase);
       #(ToneStepNs);
-      if ($realtime - start > SettleNs) begin
-        phase      = 2.0 * Pi * frequency * ($realtime - start) * 1.0e-9;
+      if (step >= settle_steps) begin
         in_phase   = in_phase + iout * $sin(phase);
         quadrature = quadrature + iout * $cos(phase);
-        samples    = samples + 1;
       end
     end
     iin  = 0.0;
     gain = 20.0 * $log10(2.0 * $sqrt(in_phase * in_phase + quadrature * quadrature)
-                         / (real'(samples) * amplitude));
+                         / (real'(window_steps) * amplitude));
   endtask
 
   // ---------------------------------------------------------------------------
@@ -116,23 +112,23 @@ module kf_model_bench;
   // ---------------------------------------------------------------------------
 
   task automatic tone_thd_dbc(input real frequency, input real amplitude, output real thd);
-    real start, phase, window_ns, power;
+    real phase, power;
     real in_phase[1:5];
     real quadrature[1:5];
+    int  settle_steps, window_steps;
 
-    window_ns = $ceil(WindowNs * 1.0e-9 * frequency) / frequency * 1.0e9;
-    start     = $realtime;
+    settle_steps = int'(SettleNs / ToneStepNs);
+    window_steps = int'($ceil(WindowNs * 1.0e-9 * frequency) / frequency * 1.0e9 / ToneStepNs);
     for (int harmonic = 1; harmonic <= 5; harmonic++) begin
       in_phase[harmonic]   = 0.0;
       quadrature[harmonic] = 0.0;
     end
 
-    while ($realtime - start < SettleNs + window_ns) begin
-      phase = 2.0 * Pi * frequency * ($realtime - start) * 1.0e-9;
+    for (int step = 0; step < settle_steps + window_steps; step++) begin
+      phase = 2.0 * Pi * frequency * real'(step) * ToneStepNs * 1.0e-9;
       iin   = amplitude * $sin(phase);
       #(ToneStepNs);
-      if ($realtime - start > SettleNs) begin
-        phase = 2.0 * Pi * frequency * ($realtime - start) * 1.0e-9;
+      if (step >= settle_steps) begin
         for (int harmonic = 1; harmonic <= 5; harmonic++) begin
           in_phase[harmonic]   = in_phase[harmonic] + iout * $sin(harmonic * phase);
           quadrature[harmonic] = quadrature[harmonic] + iout * $cos(harmonic * phase);
