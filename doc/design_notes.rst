@@ -612,12 +612,127 @@ the tree before them:
 Attempt 3 halved the ripple current that reaches the input (7.9 to 13.7 nA
 against 13.2 to 19.4 nA), which shows that level s followed the supply
 through the replica's source. The remaining part enters through the core's
-state nodes (section 8, "Supply rejection fell on the extracted core"); a
+state nodes (section 10, "Supply rejection fell on the extracted core"); a
 tenth of the density gains a further 0.7 to 1.5 dB only, at 2 degrees of the
 follower loop's margin, so the row stays open.
 
-8. Design failures
-==================
+8. Model
+========
+
+model/kf_model.sv is a real-number model of the whole filter. It holds the
+four states with each half's own I_f, C and n and the class-AB coupling
+term, the DAC law I_f = g (f + code) iptat / 96 with a settling lag, the
+replica (reset level, k = 34/21, ramp capacitance, threshold n V_T ln 64
+with n following the pair's current), the comparator's offset and delay,
+supply rejection as a coefficient and noise as an input-referred density.
+The model bench (benches/model_bench.py) sets its parameters at each corner
+from three decks of the same run: the DAC and the threshold at five codes
+and at 0, 27 and 70 C with one ramp transient, the whole filter at codes 16
+and 48 for the core's n, and the transistors' own search (kf_dac,
+kf_replica and kf_comp with kf_cal in d_cosim, the core's gate area on pb
+and nb as loads), whose code the whole filter's .ac then measures. The ramp
+capacitance is an effective figure, fitted so that the model's ramp crosses
+where the transistors' did at code 31.
+
+The figures below come from `signoff sim signoff/kologfilter.toml model`
+at each corner, with the extracted core.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - Transistors: code, cutoff (kHz)
+     - 31, 24.592
+     - 59, 23.934
+     - 9, 25.884
+   * - Model: code, cutoff (kHz)
+     - 31, 24.602
+     - 59, 23.911
+     - 9, 25.880
+   * - cutoff_error_pct
+     - 0.04
+     - -0.09
+     - -0.02
+   * - Core n, threshold n
+     - 2.43, 2.19
+     - 2.85, 2.26
+     - 1.99, 2.05
+   * - Comparator delay (ns)
+     - 254
+     - 270
+     - 228
+   * - Model cutoff at 0, 27, 70 C with the code of 27 C (kHz)
+     - 23.72, 24.60, 26.42
+     - 23.15, 24.02, 25.81
+     - 24.19, 25.07, 26.87
+   * - drift_pct (stretch row, 3 % max)
+     - 7.39
+     - 7.45
+     - 7.20
+
+The drift row is missed at every corner. With the code held, iptat over
+V_T stays fixed, but the core's effective n falls as temperature rises, so
+the cutoff rises by about 7 % from 27 to 70 C. A single calibration does not
+hold the cutoff over temperature, and the power-up calibration covers it.
+Holding it would need a bias that tracks n.
+
+The planted threshold fault (the pair at 32:1) moves the model's threshold n
+to 1.81 and its cutoff to 20.36 kHz at code 14. The model still agrees with
+the transistors (0.006 %), because both follow the same replica, so
+model_agreement cannot catch it; function_typical does (-5.39 dB at 25 kHz).
+
+The long records run on the model only (tt parameters, make model-run,
+then the targets below). The model is exactly linear in the differential
+with matched halves, so its distortion figures are the numerical floor and
+say nothing of the transistors'. The noise density and the supply
+coefficient are parameters that the bench leaves at zero, and the
+comparator's offset is folded into its measured delay.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Target
+     - Record
+     - Result
+   * - make model-linearity
+     - THD from FS/16 to 2 FS
+     - -248 to -225 dBc (numerical floor)
+   * - make model-spectrum
+     - 65536 samples at 1 us, full-scale tone near 1 kHz
+     - -241.8 dBc THD, 219.4 dB SNR (numerical floor, no noise)
+   * - make model-calibration
+     - 0, 27 and 70 C, iptat at 0.9, 1.0 and 1.1 of nominal
+     - codes 17 to 45, cutoff 24.42 to 24.89 kHz
+
+9. Calibration logic
+====================
+
+The logic bench (benches/logic_bench.sh) runs two Icarus benches. The
+self-checking bench (tb/kf_cal_model_tb.sv) pairs kf_cal with kf_model and
+checks all 64 target codes, crossings 10 ns before and after the 16th edge
+at codes 1, 27, 32 and 63, and en dropped in the start window, in the third
+ramp and after done, with a fresh search after each. The reset test
+(tb/kf_cal_reset_tb.sv) starts en unknown, then low, then high, and reads
+every output 1 ns after every clock edge. In its run at tt both printed 0
+(33 checks, 861 output samples). A copy of kf_cal with code_q's reset
+removed gave 880 unknown outputs, and the planted cmp_early fault gave 12
+failures.
+
+flow/ runs the stock OpenROAD flow on kf_cal with sky130_fd_sc_hd at the
+slow (ss_100C_1v60) and fast (ff_n40C_1v95) corners with 5 % derate. en and
+cmp are asynchronous and synchronised inside kf_cal, so they carry a 10 ns
+max delay with hold set false. Every output carries a 10 ns max delay from
+its clock edge with the clock tree included, because the ramp's length runs
+from the ramp_rst edge to the cmp sampling edge. Its run gave no violation,
+5.27 ns of setup slack (ramp_rst at the slow corner) and 0.099 ns of hold
+slack, at the flow's repair margin of 0.1 ns. Done comes at the 144th edge,
+about 143.7 us after en.
+
+10. Design failures
+===================
 
 The failures below were met while designing and were fixed as described.
 
@@ -788,6 +903,11 @@ A series-stacked level copy read low
   longer device, and the core's cutoff fell from 24.0 to 18.5 kHz (core
   bench). A copy that gates translinear devices keeps the unit's geometry
   and density, so it is one finger at I_f/2 at least.
+
+The model's distortion record read its own start-up
+  The first linearity record read -100 dBc, which was the tone's start-up
+  transient in the window. Each tone now settles for 200 us and the window
+  spans whole periods, and the record reads the model's numerical floor.
 
 A long-channel level copy drifted with the corner
   A W = 12.88 um, L = 8 um copy pair trimmed to zero offset at tt drifted by
