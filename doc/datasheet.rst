@@ -270,7 +270,51 @@ analysis in ngspice.
      - 146.2
      - us
 
-7. Area
+7. Model and logic
+==================
+
+The real-number model (model/kf_model.sv) takes its parameters from block
+simulations at each corner and calibrates through kf_cal. The table
+compares its calibrated cutoff with the transistors' (model bench, design
+run at each corner, extracted core), and gives its drift when the code found
+at 27 C is held from 0 to 70 C. These drift figures come from the model.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Transistors (kHz)
+     - Model (kHz)
+     - Error (%)
+     - Model at 0, 70 C, code held (kHz)
+     - Drift (%)
+   * - tt
+     - 24.59
+     - 24.60
+     - 0.04
+     - 23.72, 26.42
+     - 7.4
+   * - ss_cold
+     - 23.93
+     - 23.91
+     - -0.09
+     - 23.15, 25.81
+     - 7.5
+   * - ff_hot
+     - 25.88
+     - 25.88
+     - -0.02
+     - 24.19, 26.87
+     - 7.2
+
+The drift stretch row (3 %) is missed, so the filter must be calibrated at
+power-up at its operating temperature. The search logic passes its
+self-checking bench over all 64 codes and its reset test, and the OpenROAD
+flow of kf_cal on sky130_fd_sc_hd gives no violation, 5.27 ns of setup slack
+and 0.099 ns of hold slack over the slow and fast corners with 5 % derate
+(logic and flow benches).
+
+8. Area
 =======
 
 The drawn core's area is the area figure of each block's own sign-off
@@ -300,7 +344,7 @@ and MIM area (sum of W L over their netlists), which gives a lower bound.
      - at least 12 800
      - device area from the netlists, not drawn
 
-8. Plots
+9. Plots
 ========
 
 The plots are drawn by `make datasheet-plots` (scripts/datasheet_plots.py)
