@@ -11,6 +11,7 @@ CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 all: build
 
 include mk/logic.mk
+include mk/cheby.mk
 
 # ---------------------------------------------------------------------------
 # Build
