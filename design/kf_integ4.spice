@@ -12,7 +12,7 @@
 *
 * b0 = a0 = 0.82851, b1 = 2.02550, b2 = 2.62680, b3 = 1.80377 (0.1 dB).
 * The level copies' lag adds phase to every integrator and peaks the high-Q
-* pair, so the b, a0 and b3 devices are drawn 24 to 30 % above these ratios.
+* pair, so the b, a0 and b3 devices are drawn 26 to 32 % above these ratios.
 * Their widths come from python3 scripts/kfcheby.py widths, which solves
 * them against the kit's narrow-channel shift.
 
@@ -33,14 +33,16 @@ xc4r  v4r  vdd  sky130_fd_pr__cap_mim_m3_1  w=70.56 l=70.56      $ 10 pF
 * ---------------------------------------------------------------------------
 * Node 1L
 * ---------------------------------------------------------------------------
-xs1l1  v1l  pb   vdd  vdd  sky130_fd_pr__pfet_01v8  w=7.63 l=4  as=2.21 ad=2.21 ps=15.9 pd=15.9  $ I_f/2 for g copy
-xs1l2  v1l  pb   vdd  vdd  sky130_fd_pr__pfet_01v8  w=7.63 l=4  as=2.21 ad=2.21 ps=15.9 pd=15.9  $ I_f/2 for a copy
-xg1l_a g1l  g1l  v1l  v1l  sky130_fd_pr__pfet_01v8  w=12 l=4    as=3.48 ad=3.48 ps=24.6 pd=24.6  $ exponential unit at I_f/2, reader is the b0 device only
-xk1lu  g1l  nb   k1l  vss  sky130_fd_pr__nfet_01v8  w=3.3 l=1   as=0.96 ad=0.96 ps=7.18 pd=7.18  $ cascode half
-xk1l   k1l  nb   vss  vss  sky130_fd_pr__nfet_01v8  w=2.21 l=16 as=0.64 ad=0.64 ps=5.0  pd=5.0   $ I_f/2 sink
-xa1l   a1l  a1l  v1l  v1l  sky130_fd_pr__pfet_01v8  w=40 l=0.5  as=11.6 ad=11.6 ps=80.6 pd=80.6   $ I_f/2, class-AB level copy, also read by kf_diff
-xj1lu  a1l  nb   j1l  vss  sky130_fd_pr__nfet_01v8  w=3.3 l=1   as=0.96 ad=0.96 ps=7.18 pd=7.18  $ cascode half
-xj1l   j1l  nb   vss  vss  sky130_fd_pr__nfet_01v8  w=2.21 l=16 as=0.64 ad=0.64 ps=5.0  pd=5.0   $ I_f/2 sink
+xs1l1  v1l  pb   vdd  vdd  sky130_fd_pr__pfet_01v8  w=16.18 l=4 as=4.69 ad=4.69 ps=33.0 pd=33.0  $ I_f for g copy, 1.1 % wide for its low drain voltage
+xs1l2  v1l  pb   vdd  vdd  sky130_fd_pr__pfet_01v8  w=16.18 l=4 as=4.69 ad=4.69 ps=33.0 pd=33.0  $ I_f for a copy
+xg1l_a g1l  g1l  v1l  v1l  sky130_fd_pr__pfet_01v8  w=12 l=4    as=3.48 ad=3.48 ps=24.6 pd=24.6  $ exponential unit at I_f
+xg1l_b g1l  g1l  v1l  v1l  sky130_fd_pr__pfet_01v8  w=12 l=4    as=3.48 ad=3.48 ps=24.6 pd=24.6  $ second finger
+xk1lu  g1l  nb   k1l  vss  sky130_fd_pr__nfet_01v8  w=6  l=1    as=1.74 ad=1.74 ps=12.6 pd=12.6  $ cascode half, 24x the aspect
+xk1l   k1l  nb   vss  vss  sky130_fd_pr__nfet_01v8  w=4  l=16   as=1.16 ad=1.16 ps=8.6  pd=8.6   $ I_f sink, the nb unit
+xa1l_a a1l  a1l  v1l  v1l  sky130_fd_pr__pfet_01v8  w=40 l=0.5  as=11.6 ad=11.6 ps=80.6 pd=80.6   $ class-AB level copy at I_f, also read by kf_diff
+xa1l_b a1l  a1l  v1l  v1l  sky130_fd_pr__pfet_01v8  w=40 l=0.5  as=11.6 ad=11.6 ps=80.6 pd=80.6   $ second finger, the shift of one at I_f/2
+xj1lu  a1l  nb   j1l  vss  sky130_fd_pr__nfet_01v8  w=6  l=1    as=1.74 ad=1.74 ps=12.6 pd=12.6  $ cascode half, 24x the aspect
+xj1l   j1l  nb   vss  vss  sky130_fd_pr__nfet_01v8  w=4  l=16   as=1.16 ad=1.16 ps=8.6  pd=8.6   $ I_f sink, the nb unit
 xe1l_a vss  g2l  v1l  v1l  sky130_fd_pr__pfet_01v8  w=12 l=4    as=3.48 ad=3.48 ps=24.6 pd=24.6  $ I_f x2L/x1L
 xe1l_b vss  g2l  v1l  v1l  sky130_fd_pr__pfet_01v8  w=12 l=4    as=3.48 ad=3.48 ps=24.6 pd=24.6  $ second finger
 xb1l_a v1l  a1r  vdd  vdd  sky130_fd_pr__pfet_01v8  w=12 l=4    as=3.48 ad=3.48 ps=24.6 pd=24.6  $ class-AB term x1R
@@ -49,14 +51,16 @@ xb1l_b v1l  a1r  vdd  vdd  sky130_fd_pr__pfet_01v8  w=12 l=4    as=3.48 ad=3.48 
 * ---------------------------------------------------------------------------
 * Node 1R
 * ---------------------------------------------------------------------------
-xs1r1  v1r  pb   vdd  vdd  sky130_fd_pr__pfet_01v8  w=7.63 l=4  as=2.21 ad=2.21 ps=15.9 pd=15.9  $ I_f/2 for g copy
-xs1r2  v1r  pb   vdd  vdd  sky130_fd_pr__pfet_01v8  w=7.63 l=4  as=2.21 ad=2.21 ps=15.9 pd=15.9  $ I_f/2 for a copy
-xg1r_a g1r  g1r  v1r  v1r  sky130_fd_pr__pfet_01v8  w=12 l=4    as=3.48 ad=3.48 ps=24.6 pd=24.6  $ exponential unit at I_f/2, reader is the b0 device only
-xk1ru  g1r  nb   k1r  vss  sky130_fd_pr__nfet_01v8  w=3.3 l=1   as=0.96 ad=0.96 ps=7.18 pd=7.18  $ cascode half
-xk1r   k1r  nb   vss  vss  sky130_fd_pr__nfet_01v8  w=2.21 l=16 as=0.64 ad=0.64 ps=5.0  pd=5.0   $ I_f/2 sink
-xa1r   a1r  a1r  v1r  v1r  sky130_fd_pr__pfet_01v8  w=40 l=0.5  as=11.6 ad=11.6 ps=80.6 pd=80.6   $ I_f/2, class-AB level copy, also read by kf_diff
-xj1ru  a1r  nb   j1r  vss  sky130_fd_pr__nfet_01v8  w=3.3 l=1   as=0.96 ad=0.96 ps=7.18 pd=7.18  $ cascode half
-xj1r   j1r  nb   vss  vss  sky130_fd_pr__nfet_01v8  w=2.21 l=16 as=0.64 ad=0.64 ps=5.0  pd=5.0   $ I_f/2 sink
+xs1r1  v1r  pb   vdd  vdd  sky130_fd_pr__pfet_01v8  w=16.18 l=4 as=4.69 ad=4.69 ps=33.0 pd=33.0  $ I_f for g copy, 1.1 % wide for its low drain voltage
+xs1r2  v1r  pb   vdd  vdd  sky130_fd_pr__pfet_01v8  w=16.18 l=4 as=4.69 ad=4.69 ps=33.0 pd=33.0  $ I_f for a copy
+xg1r_a g1r  g1r  v1r  v1r  sky130_fd_pr__pfet_01v8  w=12 l=4    as=3.48 ad=3.48 ps=24.6 pd=24.6  $ exponential unit at I_f
+xg1r_b g1r  g1r  v1r  v1r  sky130_fd_pr__pfet_01v8  w=12 l=4    as=3.48 ad=3.48 ps=24.6 pd=24.6  $ second finger
+xk1ru  g1r  nb   k1r  vss  sky130_fd_pr__nfet_01v8  w=6  l=1    as=1.74 ad=1.74 ps=12.6 pd=12.6  $ cascode half, 24x the aspect
+xk1r   k1r  nb   vss  vss  sky130_fd_pr__nfet_01v8  w=4  l=16   as=1.16 ad=1.16 ps=8.6  pd=8.6   $ I_f sink, the nb unit
+xa1r_a a1r  a1r  v1r  v1r  sky130_fd_pr__pfet_01v8  w=40 l=0.5  as=11.6 ad=11.6 ps=80.6 pd=80.6   $ class-AB level copy at I_f, also read by kf_diff
+xa1r_b a1r  a1r  v1r  v1r  sky130_fd_pr__pfet_01v8  w=40 l=0.5  as=11.6 ad=11.6 ps=80.6 pd=80.6   $ second finger, the shift of one at I_f/2
+xj1ru  a1r  nb   j1r  vss  sky130_fd_pr__nfet_01v8  w=6  l=1    as=1.74 ad=1.74 ps=12.6 pd=12.6  $ cascode half, 24x the aspect
+xj1r   j1r  nb   vss  vss  sky130_fd_pr__nfet_01v8  w=4  l=16   as=1.16 ad=1.16 ps=8.6  pd=8.6   $ I_f sink, the nb unit
 xe1r_a vss  g2r  v1r  v1r  sky130_fd_pr__pfet_01v8  w=12 l=4    as=3.48 ad=3.48 ps=24.6 pd=24.6  $ I_f x2R/x1R
 xe1r_b vss  g2r  v1r  v1r  sky130_fd_pr__pfet_01v8  w=12 l=4    as=3.48 ad=3.48 ps=24.6 pd=24.6  $ second finger
 xb1r_a v1r  a1l  vdd  vdd  sky130_fd_pr__pfet_01v8  w=12 l=4    as=3.48 ad=3.48 ps=24.6 pd=24.6  $ class-AB term x1L
@@ -65,23 +69,16 @@ xb1r_b v1r  a1l  vdd  vdd  sky130_fd_pr__pfet_01v8  w=12 l=4    as=3.48 ad=3.48 
 * ---------------------------------------------------------------------------
 * Node 2L
 * ---------------------------------------------------------------------------
-* The g copies of nodes 2 and 3 run at 2 I_f, because each drives its
-* translinear device and a b device of node 4, three units of gate or more,
-* and the copies' lag raises the Q of the high-Q pole pair.
-xs2l1  v2l  pb   vdd  vdd  sky130_fd_pr__pfet_01v8  w=16 l=4    as=4.64 ad=4.64 ps=32.6 pd=32.6  $ I_f for g copy
-xs2l3  v2l  pb   vdd  vdd  sky130_fd_pr__pfet_01v8  w=16 l=4    as=4.64 ad=4.64 ps=32.6 pd=32.6  $ second I_f for g copy
-xs2l2  v2l  pb   vdd  vdd  sky130_fd_pr__pfet_01v8  w=7.63 l=4  as=2.21 ad=2.21 ps=15.9 pd=15.9  $ I_f/2 for a copy
-xg2l_a g2l  g2l  v2l  v2l  sky130_fd_pr__pfet_01v8  w=12 l=4    as=3.48 ad=3.48 ps=24.6 pd=24.6  $ exponential unit
+xs2l1  v2l  pb   vdd  vdd  sky130_fd_pr__pfet_01v8  w=16.18 l=4 as=4.69 ad=4.69 ps=33.0 pd=33.0  $ I_f for g copy, 1.1 % wide for its low drain voltage
+xs2l2  v2l  pb   vdd  vdd  sky130_fd_pr__pfet_01v8  w=16.18 l=4 as=4.69 ad=4.69 ps=33.0 pd=33.0  $ I_f for a copy
+xg2l_a g2l  g2l  v2l  v2l  sky130_fd_pr__pfet_01v8  w=12 l=4    as=3.48 ad=3.48 ps=24.6 pd=24.6  $ exponential unit at I_f
 xg2l_b g2l  g2l  v2l  v2l  sky130_fd_pr__pfet_01v8  w=12 l=4    as=3.48 ad=3.48 ps=24.6 pd=24.6  $ second finger
-xg2l_c g2l  g2l  v2l  v2l  sky130_fd_pr__pfet_01v8  w=12 l=4    as=3.48 ad=3.48 ps=24.6 pd=24.6  $ third finger
-xg2l_d g2l  g2l  v2l  v2l  sky130_fd_pr__pfet_01v8  w=12 l=4    as=3.48 ad=3.48 ps=24.6 pd=24.6  $ fourth finger
 xk2lu  g2l  nb   k2l  vss  sky130_fd_pr__nfet_01v8  w=6  l=1    as=1.74 ad=1.74 ps=12.6 pd=12.6  $ cascode half, 24x the aspect
-xk2l   k2l  nb   vss  vss  sky130_fd_pr__nfet_01v8  w=4  l=16   as=1.16 ad=1.16 ps=8.6  pd=8.6   $ I_f sink, 64 um^2 against flicker
-xk2lu2 g2l  nb   k2l2 vss  sky130_fd_pr__nfet_01v8  w=6  l=1    as=1.74 ad=1.74 ps=12.6 pd=12.6  $ cascode half
-xk2l2  k2l2 nb   vss  vss  sky130_fd_pr__nfet_01v8  w=4  l=16   as=1.16 ad=1.16 ps=8.6  pd=8.6   $ second I_f sink
-xa2l   a2l  a2l  v2l  v2l  sky130_fd_pr__pfet_01v8  w=40 l=0.5  as=11.6 ad=11.6 ps=80.6 pd=80.6   $ I_f/2, class-AB level copy
-xj2lu  a2l  nb   j2l  vss  sky130_fd_pr__nfet_01v8  w=3.3 l=1   as=0.96 ad=0.96 ps=7.18 pd=7.18  $ cascode half
-xj2l   j2l  nb   vss  vss  sky130_fd_pr__nfet_01v8  w=2.21 l=16 as=0.64 ad=0.64 ps=5.0  pd=5.0   $ I_f/2 sink
+xk2l   k2l  nb   vss  vss  sky130_fd_pr__nfet_01v8  w=4  l=16   as=1.16 ad=1.16 ps=8.6  pd=8.6   $ I_f sink, the nb unit
+xa2l_a a2l  a2l  v2l  v2l  sky130_fd_pr__pfet_01v8  w=40 l=0.5  as=11.6 ad=11.6 ps=80.6 pd=80.6   $ class-AB level copy at I_f
+xa2l_b a2l  a2l  v2l  v2l  sky130_fd_pr__pfet_01v8  w=40 l=0.5  as=11.6 ad=11.6 ps=80.6 pd=80.6   $ second finger, the shift of one at I_f/2
+xj2lu  a2l  nb   j2l  vss  sky130_fd_pr__nfet_01v8  w=6  l=1    as=1.74 ad=1.74 ps=12.6 pd=12.6  $ cascode half, 24x the aspect
+xj2l   j2l  nb   vss  vss  sky130_fd_pr__nfet_01v8  w=4  l=16   as=1.16 ad=1.16 ps=8.6  pd=8.6   $ I_f sink, the nb unit
 xe2l_a vss  g3l  v2l  v2l  sky130_fd_pr__pfet_01v8  w=12 l=4    as=3.48 ad=3.48 ps=24.6 pd=24.6  $ I_f x3L/x2L
 xe2l_b vss  g3l  v2l  v2l  sky130_fd_pr__pfet_01v8  w=12 l=4    as=3.48 ad=3.48 ps=24.6 pd=24.6  $ second finger
 xb2l_a v2l  a2r  vdd  vdd  sky130_fd_pr__pfet_01v8  w=12 l=4    as=3.48 ad=3.48 ps=24.6 pd=24.6  $ class-AB term x2R
@@ -90,20 +87,16 @@ xb2l_b v2l  a2r  vdd  vdd  sky130_fd_pr__pfet_01v8  w=12 l=4    as=3.48 ad=3.48 
 * ---------------------------------------------------------------------------
 * Node 2R
 * ---------------------------------------------------------------------------
-xs2r1  v2r  pb   vdd  vdd  sky130_fd_pr__pfet_01v8  w=16 l=4    as=4.64 ad=4.64 ps=32.6 pd=32.6  $ I_f for g copy
-xs2r3  v2r  pb   vdd  vdd  sky130_fd_pr__pfet_01v8  w=16 l=4    as=4.64 ad=4.64 ps=32.6 pd=32.6  $ second I_f for g copy
-xs2r2  v2r  pb   vdd  vdd  sky130_fd_pr__pfet_01v8  w=7.63 l=4  as=2.21 ad=2.21 ps=15.9 pd=15.9  $ I_f/2 for a copy
-xg2r_a g2r  g2r  v2r  v2r  sky130_fd_pr__pfet_01v8  w=12 l=4    as=3.48 ad=3.48 ps=24.6 pd=24.6  $ exponential unit
+xs2r1  v2r  pb   vdd  vdd  sky130_fd_pr__pfet_01v8  w=16.18 l=4 as=4.69 ad=4.69 ps=33.0 pd=33.0  $ I_f for g copy, 1.1 % wide for its low drain voltage
+xs2r2  v2r  pb   vdd  vdd  sky130_fd_pr__pfet_01v8  w=16.18 l=4 as=4.69 ad=4.69 ps=33.0 pd=33.0  $ I_f for a copy
+xg2r_a g2r  g2r  v2r  v2r  sky130_fd_pr__pfet_01v8  w=12 l=4    as=3.48 ad=3.48 ps=24.6 pd=24.6  $ exponential unit at I_f
 xg2r_b g2r  g2r  v2r  v2r  sky130_fd_pr__pfet_01v8  w=12 l=4    as=3.48 ad=3.48 ps=24.6 pd=24.6  $ second finger
-xg2r_c g2r  g2r  v2r  v2r  sky130_fd_pr__pfet_01v8  w=12 l=4    as=3.48 ad=3.48 ps=24.6 pd=24.6  $ third finger
-xg2r_d g2r  g2r  v2r  v2r  sky130_fd_pr__pfet_01v8  w=12 l=4    as=3.48 ad=3.48 ps=24.6 pd=24.6  $ fourth finger
 xk2ru  g2r  nb   k2r  vss  sky130_fd_pr__nfet_01v8  w=6  l=1    as=1.74 ad=1.74 ps=12.6 pd=12.6  $ cascode half, 24x the aspect
-xk2r   k2r  nb   vss  vss  sky130_fd_pr__nfet_01v8  w=4  l=16   as=1.16 ad=1.16 ps=8.6  pd=8.6   $ I_f sink, 64 um^2 against flicker
-xk2ru2 g2r  nb   k2r2 vss  sky130_fd_pr__nfet_01v8  w=6  l=1    as=1.74 ad=1.74 ps=12.6 pd=12.6  $ cascode half
-xk2r2  k2r2 nb   vss  vss  sky130_fd_pr__nfet_01v8  w=4  l=16   as=1.16 ad=1.16 ps=8.6  pd=8.6   $ second I_f sink
-xa2r   a2r  a2r  v2r  v2r  sky130_fd_pr__pfet_01v8  w=40 l=0.5  as=11.6 ad=11.6 ps=80.6 pd=80.6   $ I_f/2, class-AB level copy
-xj2ru  a2r  nb   j2r  vss  sky130_fd_pr__nfet_01v8  w=3.3 l=1   as=0.96 ad=0.96 ps=7.18 pd=7.18  $ cascode half
-xj2r   j2r  nb   vss  vss  sky130_fd_pr__nfet_01v8  w=2.21 l=16 as=0.64 ad=0.64 ps=5.0  pd=5.0   $ I_f/2 sink
+xk2r   k2r  nb   vss  vss  sky130_fd_pr__nfet_01v8  w=4  l=16   as=1.16 ad=1.16 ps=8.6  pd=8.6   $ I_f sink, the nb unit
+xa2r_a a2r  a2r  v2r  v2r  sky130_fd_pr__pfet_01v8  w=40 l=0.5  as=11.6 ad=11.6 ps=80.6 pd=80.6   $ class-AB level copy at I_f
+xa2r_b a2r  a2r  v2r  v2r  sky130_fd_pr__pfet_01v8  w=40 l=0.5  as=11.6 ad=11.6 ps=80.6 pd=80.6   $ second finger, the shift of one at I_f/2
+xj2ru  a2r  nb   j2r  vss  sky130_fd_pr__nfet_01v8  w=6  l=1    as=1.74 ad=1.74 ps=12.6 pd=12.6  $ cascode half, 24x the aspect
+xj2r   j2r  nb   vss  vss  sky130_fd_pr__nfet_01v8  w=4  l=16   as=1.16 ad=1.16 ps=8.6  pd=8.6   $ I_f sink, the nb unit
 xe2r_a vss  g3r  v2r  v2r  sky130_fd_pr__pfet_01v8  w=12 l=4    as=3.48 ad=3.48 ps=24.6 pd=24.6  $ I_f x3R/x2R
 xe2r_b vss  g3r  v2r  v2r  sky130_fd_pr__pfet_01v8  w=12 l=4    as=3.48 ad=3.48 ps=24.6 pd=24.6  $ second finger
 xb2r_a v2r  a2l  vdd  vdd  sky130_fd_pr__pfet_01v8  w=12 l=4    as=3.48 ad=3.48 ps=24.6 pd=24.6  $ class-AB term x2L
@@ -112,20 +105,16 @@ xb2r_b v2r  a2l  vdd  vdd  sky130_fd_pr__pfet_01v8  w=12 l=4    as=3.48 ad=3.48 
 * ---------------------------------------------------------------------------
 * Node 3L
 * ---------------------------------------------------------------------------
-xs3l1  v3l  pb   vdd  vdd  sky130_fd_pr__pfet_01v8  w=16 l=4    as=4.64 ad=4.64 ps=32.6 pd=32.6  $ I_f for g copy
-xs3l3  v3l  pb   vdd  vdd  sky130_fd_pr__pfet_01v8  w=16 l=4    as=4.64 ad=4.64 ps=32.6 pd=32.6  $ second I_f for g copy
-xs3l2  v3l  pb   vdd  vdd  sky130_fd_pr__pfet_01v8  w=7.63 l=4  as=2.21 ad=2.21 ps=15.9 pd=15.9  $ I_f/2 for a copy
-xg3l_a g3l  g3l  v3l  v3l  sky130_fd_pr__pfet_01v8  w=12 l=4    as=3.48 ad=3.48 ps=24.6 pd=24.6  $ exponential unit
+xs3l1  v3l  pb   vdd  vdd  sky130_fd_pr__pfet_01v8  w=16.18 l=4 as=4.69 ad=4.69 ps=33.0 pd=33.0  $ I_f for g copy, 1.1 % wide for its low drain voltage
+xs3l2  v3l  pb   vdd  vdd  sky130_fd_pr__pfet_01v8  w=16.18 l=4 as=4.69 ad=4.69 ps=33.0 pd=33.0  $ I_f for a copy
+xg3l_a g3l  g3l  v3l  v3l  sky130_fd_pr__pfet_01v8  w=12 l=4    as=3.48 ad=3.48 ps=24.6 pd=24.6  $ exponential unit at I_f
 xg3l_b g3l  g3l  v3l  v3l  sky130_fd_pr__pfet_01v8  w=12 l=4    as=3.48 ad=3.48 ps=24.6 pd=24.6  $ second finger
-xg3l_c g3l  g3l  v3l  v3l  sky130_fd_pr__pfet_01v8  w=12 l=4    as=3.48 ad=3.48 ps=24.6 pd=24.6  $ third finger
-xg3l_d g3l  g3l  v3l  v3l  sky130_fd_pr__pfet_01v8  w=12 l=4    as=3.48 ad=3.48 ps=24.6 pd=24.6  $ fourth finger
 xk3lu  g3l  nb   k3l  vss  sky130_fd_pr__nfet_01v8  w=6  l=1    as=1.74 ad=1.74 ps=12.6 pd=12.6  $ cascode half, 24x the aspect
-xk3l   k3l  nb   vss  vss  sky130_fd_pr__nfet_01v8  w=4  l=16   as=1.16 ad=1.16 ps=8.6  pd=8.6   $ I_f sink, 64 um^2 against flicker
-xk3lu2 g3l  nb   k3l2 vss  sky130_fd_pr__nfet_01v8  w=6  l=1    as=1.74 ad=1.74 ps=12.6 pd=12.6  $ cascode half
-xk3l2  k3l2 nb   vss  vss  sky130_fd_pr__nfet_01v8  w=4  l=16   as=1.16 ad=1.16 ps=8.6  pd=8.6   $ second I_f sink
-xa3l   a3l  a3l  v3l  v3l  sky130_fd_pr__pfet_01v8  w=40 l=0.5  as=11.6 ad=11.6 ps=80.6 pd=80.6   $ I_f/2, class-AB level copy
-xj3lu  a3l  nb   j3l  vss  sky130_fd_pr__nfet_01v8  w=3.3 l=1   as=0.96 ad=0.96 ps=7.18 pd=7.18  $ cascode half
-xj3l   j3l  nb   vss  vss  sky130_fd_pr__nfet_01v8  w=2.21 l=16 as=0.64 ad=0.64 ps=5.0  pd=5.0   $ I_f/2 sink
+xk3l   k3l  nb   vss  vss  sky130_fd_pr__nfet_01v8  w=4  l=16   as=1.16 ad=1.16 ps=8.6  pd=8.6   $ I_f sink, the nb unit
+xa3l_a a3l  a3l  v3l  v3l  sky130_fd_pr__pfet_01v8  w=40 l=0.5  as=11.6 ad=11.6 ps=80.6 pd=80.6   $ class-AB level copy at I_f
+xa3l_b a3l  a3l  v3l  v3l  sky130_fd_pr__pfet_01v8  w=40 l=0.5  as=11.6 ad=11.6 ps=80.6 pd=80.6   $ second finger, the shift of one at I_f/2
+xj3lu  a3l  nb   j3l  vss  sky130_fd_pr__nfet_01v8  w=6  l=1    as=1.74 ad=1.74 ps=12.6 pd=12.6  $ cascode half, 24x the aspect
+xj3l   j3l  nb   vss  vss  sky130_fd_pr__nfet_01v8  w=4  l=16   as=1.16 ad=1.16 ps=8.6  pd=8.6   $ I_f sink, the nb unit
 xe3l_a vss  g4l  v3l  v3l  sky130_fd_pr__pfet_01v8  w=12 l=4    as=3.48 ad=3.48 ps=24.6 pd=24.6  $ I_f x4L/x3L
 xe3l_b vss  g4l  v3l  v3l  sky130_fd_pr__pfet_01v8  w=12 l=4    as=3.48 ad=3.48 ps=24.6 pd=24.6  $ second finger
 xb3l_a v3l  a3r  vdd  vdd  sky130_fd_pr__pfet_01v8  w=12 l=4    as=3.48 ad=3.48 ps=24.6 pd=24.6  $ class-AB term x3R
@@ -134,20 +123,16 @@ xb3l_b v3l  a3r  vdd  vdd  sky130_fd_pr__pfet_01v8  w=12 l=4    as=3.48 ad=3.48 
 * ---------------------------------------------------------------------------
 * Node 3R
 * ---------------------------------------------------------------------------
-xs3r1  v3r  pb   vdd  vdd  sky130_fd_pr__pfet_01v8  w=16 l=4    as=4.64 ad=4.64 ps=32.6 pd=32.6  $ I_f for g copy
-xs3r3  v3r  pb   vdd  vdd  sky130_fd_pr__pfet_01v8  w=16 l=4    as=4.64 ad=4.64 ps=32.6 pd=32.6  $ second I_f for g copy
-xs3r2  v3r  pb   vdd  vdd  sky130_fd_pr__pfet_01v8  w=7.63 l=4  as=2.21 ad=2.21 ps=15.9 pd=15.9  $ I_f/2 for a copy
-xg3r_a g3r  g3r  v3r  v3r  sky130_fd_pr__pfet_01v8  w=12 l=4    as=3.48 ad=3.48 ps=24.6 pd=24.6  $ exponential unit
+xs3r1  v3r  pb   vdd  vdd  sky130_fd_pr__pfet_01v8  w=16.18 l=4 as=4.69 ad=4.69 ps=33.0 pd=33.0  $ I_f for g copy, 1.1 % wide for its low drain voltage
+xs3r2  v3r  pb   vdd  vdd  sky130_fd_pr__pfet_01v8  w=16.18 l=4 as=4.69 ad=4.69 ps=33.0 pd=33.0  $ I_f for a copy
+xg3r_a g3r  g3r  v3r  v3r  sky130_fd_pr__pfet_01v8  w=12 l=4    as=3.48 ad=3.48 ps=24.6 pd=24.6  $ exponential unit at I_f
 xg3r_b g3r  g3r  v3r  v3r  sky130_fd_pr__pfet_01v8  w=12 l=4    as=3.48 ad=3.48 ps=24.6 pd=24.6  $ second finger
-xg3r_c g3r  g3r  v3r  v3r  sky130_fd_pr__pfet_01v8  w=12 l=4    as=3.48 ad=3.48 ps=24.6 pd=24.6  $ third finger
-xg3r_d g3r  g3r  v3r  v3r  sky130_fd_pr__pfet_01v8  w=12 l=4    as=3.48 ad=3.48 ps=24.6 pd=24.6  $ fourth finger
 xk3ru  g3r  nb   k3r  vss  sky130_fd_pr__nfet_01v8  w=6  l=1    as=1.74 ad=1.74 ps=12.6 pd=12.6  $ cascode half, 24x the aspect
-xk3r   k3r  nb   vss  vss  sky130_fd_pr__nfet_01v8  w=4  l=16   as=1.16 ad=1.16 ps=8.6  pd=8.6   $ I_f sink, 64 um^2 against flicker
-xk3ru2 g3r  nb   k3r2 vss  sky130_fd_pr__nfet_01v8  w=6  l=1    as=1.74 ad=1.74 ps=12.6 pd=12.6  $ cascode half
-xk3r2  k3r2 nb   vss  vss  sky130_fd_pr__nfet_01v8  w=4  l=16   as=1.16 ad=1.16 ps=8.6  pd=8.6   $ second I_f sink
-xa3r   a3r  a3r  v3r  v3r  sky130_fd_pr__pfet_01v8  w=40 l=0.5  as=11.6 ad=11.6 ps=80.6 pd=80.6   $ I_f/2, class-AB level copy
-xj3ru  a3r  nb   j3r  vss  sky130_fd_pr__nfet_01v8  w=3.3 l=1   as=0.96 ad=0.96 ps=7.18 pd=7.18  $ cascode half
-xj3r   j3r  nb   vss  vss  sky130_fd_pr__nfet_01v8  w=2.21 l=16 as=0.64 ad=0.64 ps=5.0  pd=5.0   $ I_f/2 sink
+xk3r   k3r  nb   vss  vss  sky130_fd_pr__nfet_01v8  w=4  l=16   as=1.16 ad=1.16 ps=8.6  pd=8.6   $ I_f sink, the nb unit
+xa3r_a a3r  a3r  v3r  v3r  sky130_fd_pr__pfet_01v8  w=40 l=0.5  as=11.6 ad=11.6 ps=80.6 pd=80.6   $ class-AB level copy at I_f
+xa3r_b a3r  a3r  v3r  v3r  sky130_fd_pr__pfet_01v8  w=40 l=0.5  as=11.6 ad=11.6 ps=80.6 pd=80.6   $ second finger, the shift of one at I_f/2
+xj3ru  a3r  nb   j3r  vss  sky130_fd_pr__nfet_01v8  w=6  l=1    as=1.74 ad=1.74 ps=12.6 pd=12.6  $ cascode half, 24x the aspect
+xj3r   j3r  nb   vss  vss  sky130_fd_pr__nfet_01v8  w=4  l=16   as=1.16 ad=1.16 ps=8.6  pd=8.6   $ I_f sink, the nb unit
 xe3r_a vss  g4r  v3r  v3r  sky130_fd_pr__pfet_01v8  w=12 l=4    as=3.48 ad=3.48 ps=24.6 pd=24.6  $ I_f x4R/x3R
 xe3r_b vss  g4r  v3r  v3r  sky130_fd_pr__pfet_01v8  w=12 l=4    as=3.48 ad=3.48 ps=24.6 pd=24.6  $ second finger
 xb3r_a v3r  a3l  vdd  vdd  sky130_fd_pr__pfet_01v8  w=12 l=4    as=3.48 ad=3.48 ps=24.6 pd=24.6  $ class-AB term x3L
@@ -158,60 +143,62 @@ xb3r_b v3r  a3l  vdd  vdd  sky130_fd_pr__pfet_01v8  w=12 l=4    as=3.48 ad=3.48 
 * ---------------------------------------------------------------------------
 * The feedback terms come from the other half's states, which gives them
 * their minus sign in the differential equation.
-xs4l1  v4l  pb   vdd  vdd  sky130_fd_pr__pfet_01v8  w=16 l=4    as=4.64 ad=4.64 ps=32.6 pd=32.6  $ I_f for g copy
-xs4l2  v4l  pb   vdd  vdd  sky130_fd_pr__pfet_01v8  w=7.63 l=4  as=2.21 ad=2.21 ps=15.9 pd=15.9  $ I_f/2 for a copy
-xd4l_a v4l  pb   vdd  vdd  sky130_fd_pr__pfet_01v8  w=18.54 l=4 as=5.38 ad=5.38 ps=37.7 pd=37.7  $ damping b3 I_f with its lag factor
-xd4l_b v4l  pb   vdd  vdd  sky130_fd_pr__pfet_01v8  w=18.54 l=4 as=5.38 ad=5.38 ps=37.7 pd=37.7  $ second finger
-xg4l_a g4l  g4l  v4l  v4l  sky130_fd_pr__pfet_01v8  w=12 l=4    as=3.48 ad=3.48 ps=24.6 pd=24.6  $ exponential unit at I_f, its lag reaches the high-Q pair
+xs4l1  v4l  pb   vdd  vdd  sky130_fd_pr__pfet_01v8  w=16.18 l=4 as=4.69 ad=4.69 ps=33.0 pd=33.0  $ I_f for g copy, 1.1 % wide for its low drain voltage
+xs4l2  v4l  pb   vdd  vdd  sky130_fd_pr__pfet_01v8  w=16.18 l=4 as=4.69 ad=4.69 ps=33.0 pd=33.0  $ I_f for a copy
+xd4l_a v4l  pb   vdd  vdd  sky130_fd_pr__pfet_01v8  w=19.06 l=4 as=5.53 ad=5.53 ps=38.7 pd=38.7  $ damping b3 I_f with its lag factor
+xd4l_b v4l  pb   vdd  vdd  sky130_fd_pr__pfet_01v8  w=19.06 l=4 as=5.53 ad=5.53 ps=38.7 pd=38.7  $ second finger
+xg4l_a g4l  g4l  v4l  v4l  sky130_fd_pr__pfet_01v8  w=12 l=4    as=3.48 ad=3.48 ps=24.6 pd=24.6  $ exponential unit at I_f
 xg4l_b g4l  g4l  v4l  v4l  sky130_fd_pr__pfet_01v8  w=12 l=4    as=3.48 ad=3.48 ps=24.6 pd=24.6  $ second finger
 xk4lu  g4l  nb   k4l  vss  sky130_fd_pr__nfet_01v8  w=6  l=1    as=1.74 ad=1.74 ps=12.6 pd=12.6  $ cascode half, 24x the aspect
-xk4l   k4l  nb   vss  vss  sky130_fd_pr__nfet_01v8  w=4  l=16   as=1.16 ad=1.16 ps=8.6  pd=8.6   $ I_f sink, 64 um^2 against flicker
-xa4l   a4l  a4l  v4l  v4l  sky130_fd_pr__pfet_01v8  w=40 l=0.5  as=11.6 ad=11.6 ps=80.6 pd=80.6   $ I_f/2, class-AB level copy
-xj4lu  a4l  nb   j4l  vss  sky130_fd_pr__nfet_01v8  w=3.3 l=1   as=0.96 ad=0.96 ps=7.18 pd=7.18  $ cascode half
-xj4l   j4l  nb   vss  vss  sky130_fd_pr__nfet_01v8  w=2.21 l=16 as=0.64 ad=0.64 ps=5.0  pd=5.0   $ I_f/2 sink
-xf4l_a vss  g1r  v4l  v4l  sky130_fd_pr__pfet_01v8  w=12.38 l=4 as=3.59 ad=3.59 ps=25.3 pd=25.3  $ b0 term b0 I_f x1R/x4L
-xf4l_b vss  g1r  v4l  v4l  sky130_fd_pr__pfet_01v8  w=12.38 l=4 as=3.59 ad=3.59 ps=25.3 pd=25.3  $ second finger
-xh4l_a vss  g2r  v4l  v4l  sky130_fd_pr__pfet_01v8  w=16.05 l=4 as=4.65 ad=4.65 ps=32.7 pd=32.7  $ b1 term b1 I_f x2R/x4L, four fingers
-xh4l_b vss  g2r  v4l  v4l  sky130_fd_pr__pfet_01v8  w=16.05 l=4 as=4.65 ad=4.65 ps=32.7 pd=32.7  $ second finger
-xh4l_c vss  g2r  v4l  v4l  sky130_fd_pr__pfet_01v8  w=16.05 l=4 as=4.65 ad=4.65 ps=32.7 pd=32.7  $ third finger
-xh4l_d vss  g2r  v4l  v4l  sky130_fd_pr__pfet_01v8  w=16.05 l=4 as=4.65 ad=4.65 ps=32.7 pd=32.7  $ fourth finger
-xm4l_a vss  g3r  v4l  v4l  sky130_fd_pr__pfet_01v8  w=16.72 l=4 as=4.85 ad=4.85 ps=34.0 pd=34.0  $ b2 term b2 I_f x3R/x4L, five fingers
-xm4l_b vss  g3r  v4l  v4l  sky130_fd_pr__pfet_01v8  w=16.72 l=4 as=4.85 ad=4.85 ps=34.0 pd=34.0  $ second finger
-xm4l_c vss  g3r  v4l  v4l  sky130_fd_pr__pfet_01v8  w=16.72 l=4 as=4.85 ad=4.85 ps=34.0 pd=34.0  $ third finger
-xm4l_d vss  g3r  v4l  v4l  sky130_fd_pr__pfet_01v8  w=16.72 l=4 as=4.85 ad=4.85 ps=34.0 pd=34.0  $ fourth finger
-xm4l_e vss  g3r  v4l  v4l  sky130_fd_pr__pfet_01v8  w=16.72 l=4 as=4.85 ad=4.85 ps=34.0 pd=34.0  $ fifth finger
-xu4l_a vss  gul  v4l  v4l  sky130_fd_pr__pfet_01v8  w=12.38 l=4 as=3.59 ad=3.59 ps=25.3 pd=25.3  $ a0 term a0 I_f uL/x4L, equal to b0 for 0 dB at DC
-xu4l_b vss  gul  v4l  v4l  sky130_fd_pr__pfet_01v8  w=12.38 l=4 as=3.59 ad=3.59 ps=25.3 pd=25.3  $ second finger
+xk4l   k4l  nb   vss  vss  sky130_fd_pr__nfet_01v8  w=4  l=16   as=1.16 ad=1.16 ps=8.6  pd=8.6   $ I_f sink, the nb unit
+xa4l_a a4l  a4l  v4l  v4l  sky130_fd_pr__pfet_01v8  w=40 l=0.5  as=11.6 ad=11.6 ps=80.6 pd=80.6   $ class-AB level copy at I_f
+xa4l_b a4l  a4l  v4l  v4l  sky130_fd_pr__pfet_01v8  w=40 l=0.5  as=11.6 ad=11.6 ps=80.6 pd=80.6   $ second finger, the shift of one at I_f/2
+xj4lu  a4l  nb   j4l  vss  sky130_fd_pr__nfet_01v8  w=6  l=1    as=1.74 ad=1.74 ps=12.6 pd=12.6  $ cascode half, 24x the aspect
+xj4l   j4l  nb   vss  vss  sky130_fd_pr__nfet_01v8  w=4  l=16   as=1.16 ad=1.16 ps=8.6  pd=8.6   $ I_f sink, the nb unit
+xf4l_a vss  g1r  v4l  v4l  sky130_fd_pr__pfet_01v8  w=12.57 l=4 as=3.65 ad=3.65 ps=25.7 pd=25.7  $ b0 term b0 I_f x1R/x4L
+xf4l_b vss  g1r  v4l  v4l  sky130_fd_pr__pfet_01v8  w=12.57 l=4 as=3.65 ad=3.65 ps=25.7 pd=25.7  $ second finger
+xh4l_a vss  g2r  v4l  v4l  sky130_fd_pr__pfet_01v8  w=15.89 l=4 as=4.61 ad=4.61 ps=32.4 pd=32.4  $ b1 term b1 I_f x2R/x4L, four fingers
+xh4l_b vss  g2r  v4l  v4l  sky130_fd_pr__pfet_01v8  w=15.89 l=4 as=4.61 ad=4.61 ps=32.4 pd=32.4  $ second finger
+xh4l_c vss  g2r  v4l  v4l  sky130_fd_pr__pfet_01v8  w=15.89 l=4 as=4.61 ad=4.61 ps=32.4 pd=32.4  $ third finger
+xh4l_d vss  g2r  v4l  v4l  sky130_fd_pr__pfet_01v8  w=15.89 l=4 as=4.61 ad=4.61 ps=32.4 pd=32.4  $ fourth finger
+xm4l_a vss  g3r  v4l  v4l  sky130_fd_pr__pfet_01v8  w=16.99 l=4 as=4.93 ad=4.93 ps=34.6 pd=34.6  $ b2 term b2 I_f x3R/x4L, five fingers
+xm4l_b vss  g3r  v4l  v4l  sky130_fd_pr__pfet_01v8  w=16.99 l=4 as=4.93 ad=4.93 ps=34.6 pd=34.6  $ second finger
+xm4l_c vss  g3r  v4l  v4l  sky130_fd_pr__pfet_01v8  w=16.99 l=4 as=4.93 ad=4.93 ps=34.6 pd=34.6  $ third finger
+xm4l_d vss  g3r  v4l  v4l  sky130_fd_pr__pfet_01v8  w=16.99 l=4 as=4.93 ad=4.93 ps=34.6 pd=34.6  $ fourth finger
+xm4l_e vss  g3r  v4l  v4l  sky130_fd_pr__pfet_01v8  w=16.99 l=4 as=4.93 ad=4.93 ps=34.6 pd=34.6  $ fifth finger
+xu4l_a vss  gul  v4l  v4l  sky130_fd_pr__pfet_01v8  w=12.57 l=4 as=3.65 ad=3.65 ps=25.7 pd=25.7  $ a0 term a0 I_f uL/x4L, equal to b0 for 0 dB at DC
+xu4l_b vss  gul  v4l  v4l  sky130_fd_pr__pfet_01v8  w=12.57 l=4 as=3.65 ad=3.65 ps=25.7 pd=25.7  $ second finger
 xb4l_a v4l  a4r  vdd  vdd  sky130_fd_pr__pfet_01v8  w=12 l=4    as=3.48 ad=3.48 ps=24.6 pd=24.6  $ class-AB term x4R
 xb4l_b v4l  a4r  vdd  vdd  sky130_fd_pr__pfet_01v8  w=12 l=4    as=3.48 ad=3.48 ps=24.6 pd=24.6  $ second finger
 
 * ---------------------------------------------------------------------------
 * Node 4R
 * ---------------------------------------------------------------------------
-xs4r1  v4r  pb   vdd  vdd  sky130_fd_pr__pfet_01v8  w=16 l=4    as=4.64 ad=4.64 ps=32.6 pd=32.6  $ I_f for g copy
-xs4r2  v4r  pb   vdd  vdd  sky130_fd_pr__pfet_01v8  w=7.63 l=4  as=2.21 ad=2.21 ps=15.9 pd=15.9  $ I_f/2 for a copy
-xd4r_a v4r  pb   vdd  vdd  sky130_fd_pr__pfet_01v8  w=18.54 l=4 as=5.38 ad=5.38 ps=37.7 pd=37.7  $ damping b3 I_f with its lag factor
-xd4r_b v4r  pb   vdd  vdd  sky130_fd_pr__pfet_01v8  w=18.54 l=4 as=5.38 ad=5.38 ps=37.7 pd=37.7  $ second finger
-xg4r_a g4r  g4r  v4r  v4r  sky130_fd_pr__pfet_01v8  w=12 l=4    as=3.48 ad=3.48 ps=24.6 pd=24.6  $ exponential unit at I_f, its lag reaches the high-Q pair
+xs4r1  v4r  pb   vdd  vdd  sky130_fd_pr__pfet_01v8  w=16.18 l=4 as=4.69 ad=4.69 ps=33.0 pd=33.0  $ I_f for g copy, 1.1 % wide for its low drain voltage
+xs4r2  v4r  pb   vdd  vdd  sky130_fd_pr__pfet_01v8  w=16.18 l=4 as=4.69 ad=4.69 ps=33.0 pd=33.0  $ I_f for a copy
+xd4r_a v4r  pb   vdd  vdd  sky130_fd_pr__pfet_01v8  w=19.06 l=4 as=5.53 ad=5.53 ps=38.7 pd=38.7  $ damping b3 I_f with its lag factor
+xd4r_b v4r  pb   vdd  vdd  sky130_fd_pr__pfet_01v8  w=19.06 l=4 as=5.53 ad=5.53 ps=38.7 pd=38.7  $ second finger
+xg4r_a g4r  g4r  v4r  v4r  sky130_fd_pr__pfet_01v8  w=12 l=4    as=3.48 ad=3.48 ps=24.6 pd=24.6  $ exponential unit at I_f
 xg4r_b g4r  g4r  v4r  v4r  sky130_fd_pr__pfet_01v8  w=12 l=4    as=3.48 ad=3.48 ps=24.6 pd=24.6  $ second finger
 xk4ru  g4r  nb   k4r  vss  sky130_fd_pr__nfet_01v8  w=6  l=1    as=1.74 ad=1.74 ps=12.6 pd=12.6  $ cascode half, 24x the aspect
-xk4r   k4r  nb   vss  vss  sky130_fd_pr__nfet_01v8  w=4  l=16   as=1.16 ad=1.16 ps=8.6  pd=8.6   $ I_f sink, 64 um^2 against flicker
-xa4r   a4r  a4r  v4r  v4r  sky130_fd_pr__pfet_01v8  w=40 l=0.5  as=11.6 ad=11.6 ps=80.6 pd=80.6   $ I_f/2, class-AB level copy
-xj4ru  a4r  nb   j4r  vss  sky130_fd_pr__nfet_01v8  w=3.3 l=1   as=0.96 ad=0.96 ps=7.18 pd=7.18  $ cascode half
-xj4r   j4r  nb   vss  vss  sky130_fd_pr__nfet_01v8  w=2.21 l=16 as=0.64 ad=0.64 ps=5.0  pd=5.0   $ I_f/2 sink
-xf4r_a vss  g1l  v4r  v4r  sky130_fd_pr__pfet_01v8  w=12.38 l=4 as=3.59 ad=3.59 ps=25.3 pd=25.3  $ b0 term b0 I_f x1L/x4R
-xf4r_b vss  g1l  v4r  v4r  sky130_fd_pr__pfet_01v8  w=12.38 l=4 as=3.59 ad=3.59 ps=25.3 pd=25.3  $ second finger
-xh4r_a vss  g2l  v4r  v4r  sky130_fd_pr__pfet_01v8  w=16.05 l=4 as=4.65 ad=4.65 ps=32.7 pd=32.7  $ b1 term b1 I_f x2L/x4R, four fingers
-xh4r_b vss  g2l  v4r  v4r  sky130_fd_pr__pfet_01v8  w=16.05 l=4 as=4.65 ad=4.65 ps=32.7 pd=32.7  $ second finger
-xh4r_c vss  g2l  v4r  v4r  sky130_fd_pr__pfet_01v8  w=16.05 l=4 as=4.65 ad=4.65 ps=32.7 pd=32.7  $ third finger
-xh4r_d vss  g2l  v4r  v4r  sky130_fd_pr__pfet_01v8  w=16.05 l=4 as=4.65 ad=4.65 ps=32.7 pd=32.7  $ fourth finger
-xm4r_a vss  g3l  v4r  v4r  sky130_fd_pr__pfet_01v8  w=16.72 l=4 as=4.85 ad=4.85 ps=34.0 pd=34.0  $ b2 term b2 I_f x3L/x4R, five fingers
-xm4r_b vss  g3l  v4r  v4r  sky130_fd_pr__pfet_01v8  w=16.72 l=4 as=4.85 ad=4.85 ps=34.0 pd=34.0  $ second finger
-xm4r_c vss  g3l  v4r  v4r  sky130_fd_pr__pfet_01v8  w=16.72 l=4 as=4.85 ad=4.85 ps=34.0 pd=34.0  $ third finger
-xm4r_d vss  g3l  v4r  v4r  sky130_fd_pr__pfet_01v8  w=16.72 l=4 as=4.85 ad=4.85 ps=34.0 pd=34.0  $ fourth finger
-xm4r_e vss  g3l  v4r  v4r  sky130_fd_pr__pfet_01v8  w=16.72 l=4 as=4.85 ad=4.85 ps=34.0 pd=34.0  $ fifth finger
-xu4r_a vss  gur  v4r  v4r  sky130_fd_pr__pfet_01v8  w=12.38 l=4 as=3.59 ad=3.59 ps=25.3 pd=25.3  $ a0 term a0 I_f uR/x4R, equal to b0 for 0 dB at DC
-xu4r_b vss  gur  v4r  v4r  sky130_fd_pr__pfet_01v8  w=12.38 l=4 as=3.59 ad=3.59 ps=25.3 pd=25.3  $ second finger
+xk4r   k4r  nb   vss  vss  sky130_fd_pr__nfet_01v8  w=4  l=16   as=1.16 ad=1.16 ps=8.6  pd=8.6   $ I_f sink, the nb unit
+xa4r_a a4r  a4r  v4r  v4r  sky130_fd_pr__pfet_01v8  w=40 l=0.5  as=11.6 ad=11.6 ps=80.6 pd=80.6   $ class-AB level copy at I_f
+xa4r_b a4r  a4r  v4r  v4r  sky130_fd_pr__pfet_01v8  w=40 l=0.5  as=11.6 ad=11.6 ps=80.6 pd=80.6   $ second finger, the shift of one at I_f/2
+xj4ru  a4r  nb   j4r  vss  sky130_fd_pr__nfet_01v8  w=6  l=1    as=1.74 ad=1.74 ps=12.6 pd=12.6  $ cascode half, 24x the aspect
+xj4r   j4r  nb   vss  vss  sky130_fd_pr__nfet_01v8  w=4  l=16   as=1.16 ad=1.16 ps=8.6  pd=8.6   $ I_f sink, the nb unit
+xf4r_a vss  g1l  v4r  v4r  sky130_fd_pr__pfet_01v8  w=12.57 l=4 as=3.65 ad=3.65 ps=25.7 pd=25.7  $ b0 term b0 I_f x1L/x4R
+xf4r_b vss  g1l  v4r  v4r  sky130_fd_pr__pfet_01v8  w=12.57 l=4 as=3.65 ad=3.65 ps=25.7 pd=25.7  $ second finger
+xh4r_a vss  g2l  v4r  v4r  sky130_fd_pr__pfet_01v8  w=15.89 l=4 as=4.61 ad=4.61 ps=32.4 pd=32.4  $ b1 term b1 I_f x2L/x4R, four fingers
+xh4r_b vss  g2l  v4r  v4r  sky130_fd_pr__pfet_01v8  w=15.89 l=4 as=4.61 ad=4.61 ps=32.4 pd=32.4  $ second finger
+xh4r_c vss  g2l  v4r  v4r  sky130_fd_pr__pfet_01v8  w=15.89 l=4 as=4.61 ad=4.61 ps=32.4 pd=32.4  $ third finger
+xh4r_d vss  g2l  v4r  v4r  sky130_fd_pr__pfet_01v8  w=15.89 l=4 as=4.61 ad=4.61 ps=32.4 pd=32.4  $ fourth finger
+xm4r_a vss  g3l  v4r  v4r  sky130_fd_pr__pfet_01v8  w=16.99 l=4 as=4.93 ad=4.93 ps=34.6 pd=34.6  $ b2 term b2 I_f x3L/x4R, five fingers
+xm4r_b vss  g3l  v4r  v4r  sky130_fd_pr__pfet_01v8  w=16.99 l=4 as=4.93 ad=4.93 ps=34.6 pd=34.6  $ second finger
+xm4r_c vss  g3l  v4r  v4r  sky130_fd_pr__pfet_01v8  w=16.99 l=4 as=4.93 ad=4.93 ps=34.6 pd=34.6  $ third finger
+xm4r_d vss  g3l  v4r  v4r  sky130_fd_pr__pfet_01v8  w=16.99 l=4 as=4.93 ad=4.93 ps=34.6 pd=34.6  $ fourth finger
+xm4r_e vss  g3l  v4r  v4r  sky130_fd_pr__pfet_01v8  w=16.99 l=4 as=4.93 ad=4.93 ps=34.6 pd=34.6  $ fifth finger
+xu4r_a vss  gur  v4r  v4r  sky130_fd_pr__pfet_01v8  w=12.57 l=4 as=3.65 ad=3.65 ps=25.7 pd=25.7  $ a0 term a0 I_f uR/x4R, equal to b0 for 0 dB at DC
+xu4r_b vss  gur  v4r  v4r  sky130_fd_pr__pfet_01v8  w=12.57 l=4 as=3.65 ad=3.65 ps=25.7 pd=25.7  $ second finger
 xb4r_a v4r  a4l  vdd  vdd  sky130_fd_pr__pfet_01v8  w=12 l=4    as=3.48 ad=3.48 ps=24.6 pd=24.6  $ class-AB term x4L
 xb4r_b v4r  a4l  vdd  vdd  sky130_fd_pr__pfet_01v8  w=12 l=4    as=3.48 ad=3.48 ps=24.6 pd=24.6  $ second finger
 

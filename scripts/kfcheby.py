@@ -95,9 +95,10 @@ def solve_width(ratio, fingers, unit_um, unit_fingers):
 
 # Lag factors on the drawn ratios. The level copies' lag adds phase to
 # every integrator and raised the high-Q pair's peak to 6 dB on the core
-# bench (tt, schematic, I_f = 89/96 iptat). The factors were fitted to that
-# bench's response against the prototype's, with the band edge free.
-LAG_FACTOR = {"b0": 1.2418, "b1": 1.2942, "b2": 1.2965, "b3": 1.2741}
+# bench (schematic, I_f = 89/96 iptat, top-level wire loads). The factors
+# were searched on that bench for the least worst ripple over tt, ss_cold
+# and ff_hot.
+LAG_FACTOR = {"b0": 1.2597, "b1": 1.2822, "b2": 1.3163, "b3": 1.3082}
 
 # name, coefficient, fingers, kind; "reader" devices are gated by a level
 # copy against a unit of two 12 um fingers, "source" devices sit on pb
@@ -183,14 +184,25 @@ def read_gain(path):
     return table[:, 0], table[:, 1]
 
 
-def passband(freq_hz, gain_db, reference_hz=1e3, allowance_db=RIPPLE_DB):
+def falls_through(relative, level, start, stop):
+    """Indices i in (start, stop] where relative falls through level."""
+    return [index for index in range(max(start, 1), stop + 1)
+            if relative[index - 1] >= level > relative[index]]
+
+
+def crossing(log_freq, relative, index, level):
+    share = (relative[index - 1] - level) / (relative[index - 1] - relative[index])
+    return 10 ** (log_freq[index - 1] + share * (log_freq[index] - log_freq[index - 1]))
+
+
+def passband(freq_hz, gain_db, reference_hz=1e3):
     """Gain at the reference, band edge and ripple of a low-pass response.
 
-    The band edge is the highest frequency at which the gain falls through
-    its value at the reference less the ripple allowance, which holds on
-    the final descent whatever the ripple's shape. For the prototype it lies
-    2.4 % above w0. The ripple is the highest gain in the band less the
-    lowest of the reference and the band's interior minima.
+    The ripple band runs from the highest gain down to the lowest valley
+    between the reference and the -3 dB frequency, or to the reference gain
+    where that is lower. The band edge is the highest frequency below the
+    -3 dB frequency at which the gain falls out of that band, which for the
+    prototype is w0 of Table 1. The ripple is the band's span.
     """
     freq_hz = np.asarray(freq_hz, dtype=float)
     gain_db = np.asarray(gain_db, dtype=float)
@@ -205,26 +217,27 @@ def passband(freq_hz, gain_db, reference_hz=1e3, allowance_db=RIPPLE_DB):
 
     log_freq = np.log10(freq_hz)
     reference_db = float(np.interp(math.log10(reference_hz), log_freq, gain_db))
-    relative = gain_db - reference_db + allowance_db
+    relative = gain_db - reference_db
     if relative[-1] > -20:
         raise MeasureError("the sweep ends before the stop band")
     start = int(np.searchsorted(freq_hz, reference_hz, side="right"))
-    falls = [index for index in range(max(start, 1), freq_hz.size)
-             if relative[index - 1] >= 0 > relative[index]]
-    if not falls:
-        raise MeasureError("the gain never falls through the band edge level")
-    index = falls[-1]
-    share = relative[index - 1] / (relative[index - 1] - relative[index])
-    edge_hz = 10 ** (log_freq[index - 1] + share * (log_freq[index] - log_freq[index - 1]))
+    cutoff = falls_through(relative, -3.0103, start, freq_hz.size - 1)
+    if not cutoff:
+        raise MeasureError("the gain never falls 3 dB below its reference value")
+    stop = cutoff[-1] - 1
 
-    band = relative[start:index] - allowance_db
-    if band.size < 3:
-        raise MeasureError("too few points between the reference and the band edge")
-    valleys = [band[point] for point in range(1, band.size - 1)
-               if band[point] <= band[point - 1] and band[point] <= band[point + 1]]
-    peak = max(0.0, float(band.max()))
+    valleys = [relative[point] for point in range(start + 1, stop)
+               if relative[point] <= relative[point - 1] and relative[point] <= relative[point + 1]]
+    floor = min([0.0] + valleys)
+    falls = falls_through(relative, floor, start, stop)
+    if not falls:
+        raise MeasureError("the gain never falls out of its ripple band")
+    edge_hz = crossing(log_freq, relative, falls[-1], floor)
+
+    inside = (freq_hz > reference_hz) & (freq_hz < edge_hz)
+    peak = max([0.0] + list(relative[inside]))
     return {"gain_ref_db": reference_db, "edge_hz": edge_hz,
-            "ripple_db": peak - min([0.0] + valleys), "peak_db": peak}
+            "ripple_db": peak - floor, "peak_db": peak}
 
 
 # ---------------------------------------------------------------------------

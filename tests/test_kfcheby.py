@@ -90,13 +90,13 @@ def test_width_outside_table_is_refused():
 def test_passband_known_answer():
     result = kfcheby.passband(SWEEP, ideal_gain_db())
     assert result["ripple_db"] == pytest.approx(0.1, abs=2e-3)
-    assert result["edge_hz"] == pytest.approx(1.0243 * kfcheby.EDGE_HZ, rel=2e-3)
+    assert result["edge_hz"] == pytest.approx(kfcheby.EDGE_HZ, rel=2e-3)
     assert result["gain_ref_db"] == pytest.approx(0.0025, abs=1e-3)
 
 
 def test_passband_edge_follows_scale():
     result = kfcheby.passband(SWEEP, ideal_gain_db(edge_hz=20e3) - 1.0)
-    assert result["edge_hz"] == pytest.approx(1.0243 * 20e3, rel=2e-3)
+    assert result["edge_hz"] == pytest.approx(20e3, rel=2e-3)
     expected = 20 * math.log10(abs(kfcheby.response([1e3], 20e3)[0])) - 1.0
     assert result["gain_ref_db"] == pytest.approx(expected, abs=1e-4)
 
@@ -120,7 +120,7 @@ def test_edge_is_the_last_fall(dip_hz):
     flat = np.where(SWEEP < 20e3, 0.0, -60 * np.log10(np.maximum(SWEEP / 20e3, 1.0)))
     gain = flat + bump(SWEEP, dip_hz, -0.4, width=0.03)
     result = kfcheby.passband(SWEEP, gain)
-    expected = 20e3 * 10 ** (0.1 / 60)
+    expected = 20e3 * 10 ** (0.4 / 60)
     assert result["edge_hz"] == pytest.approx(expected, rel=3e-3)
     assert result["ripple_db"] == pytest.approx(0.4, abs=0.02)
 
@@ -136,7 +136,7 @@ def test_command_prints_figures(tmp_path, capsys, monkeypatch):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert kfcheby.main(["response", "gain.txt"]) == 0
     printed = capsys.readouterr().out
-    assert re.search(r"^band_edge_khz = 25\.6\d*$", printed, re.MULTILINE)
+    assert re.search(r"^(band_edge_khz = 24\.9\d*|band_edge_khz = 25\.0\d*)$", printed, re.MULTILINE)
     assert re.search(r"^ripple_db = 0\.1\d*$", printed, re.MULTILINE)
 
 
