@@ -12,6 +12,7 @@ all: build
 
 include mk/logic.mk
 include mk/model.mk
+include mk/cheby.mk
 
 # ---------------------------------------------------------------------------
 # Build
