@@ -612,7 +612,7 @@ the tree before them:
 Attempt 3 halved the ripple current that reaches the input (7.9 to 13.7 nA
 against 13.2 to 19.4 nA), which shows that level s followed the supply
 through the replica's source. The remaining part enters through the core's
-state nodes (section 10, "Supply rejection fell on the extracted core"); a
+state nodes (section 11, "Supply rejection fell on the extracted core"); a
 tenth of the density gains a further 0.7 to 1.5 dB only, at 2 degrees of the
 follower loop's margin, so the row stays open.
 
@@ -731,7 +731,83 @@ from the ramp_rst edge to the cmp sampling edge. Its run gave no violation,
 slack, at the flow's repair margin of 0.1 ns. Done comes at the 144th edge,
 about 143.7 us after en.
 
-10. Design failures
+10. Fourth-order Chebyshev version
+==================================
+
+design/kologfilter4.spice is a fourth-order low-pass with 0.1 dB of ripple
+and its band edge at 25 kHz, synthesised in state space by the method of
+the second-order filter. It takes the normalised coefficients of the
+Chebyshev paper ("Current-Mode Differential Fourth-Order Class-AB
+Log-Domain Chebyshev Filter Design", Table 1, 0.1 dB) in the companion form
+
+.. code-block:: text
+
+   x1' = w0 x2    x2' = w0 x3    x3' = w0 x4
+   x4' = -b0 x1 - b1 x2 - b2 x3 - b3 x4 + a0 u
+
+with b0 = a0 = 0.82851, b1 = 2.02550, b2 = 2.62680 and b3 = 1.80377, split
+into halves with the class-AB coupling term. kf_integ4 holds the four
+state pairs in the style of kf_integ. Node 4 reads the other half's x1, x2
+and x3, and b3 is a constant pb source on node 4. The top reuses kf_split,
+kf_diff, kf_dac, kf_replica (k = 34/21) and kf_comp, and kf_cal calibrates
+it by the same search. scripts/kfcheby.py checks the state space against
+the Table 1 polynomial (0.1 dB ripple, -3 dB at 30.42 kHz) and solves the
+reader widths against the kit's narrow-channel shift.
+
+The level copies lag by about 5 degrees per integrator at w0, which peaks
+the high-Q pair (Q of 2.18) by 12 dB. The b, a0 and b3 devices are drawn 26
+to 32 % above the ratios to make up for it. The figures below come from
+`signoff sim signoff/kologfilter4.toml response4 powerup4` at the three
+corners (schematic with estimated wire loads).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+     - Row
+   * - Calibrated code
+     - 31
+     - 59
+     - 9
+     -
+   * - Band edge (kHz)
+     - 28.87 to 28.92 over the corners
+     -
+     -
+     - 23.5 to 26.5, missed
+   * - Passband ripple (dB)
+     - 0.40 to 0.99 over the corners, worst at ff_hot
+     -
+     -
+     - 0.5 max, missed at 2 corners
+   * - Gain at 1 kHz (dB)
+     - -0.19 to +0.31 over the corners
+     -
+     -
+     - within 0.5, met
+   * - Supply current, quiescent (uA)
+     - 6.02
+     - 6.09
+     - 6.06
+     - 5.7 max, missed
+
+The calibration holds the band edge to 0.2 % over the corners, so the miss
+is systematic. The oversized readers that hold the Q also move the band
+edge up by about 15 %. Integrating capacitors of 11.6 pF for the same k
+(one run at the three corners) lowered the lag's share of the response, the
+oversized readers then over-damped it, and the band edge fell to 11 to
+24 kHz, so the capacitors went back to 10 pF. The edge needs the readers
+retrimmed together with a new k or C. The companion form is sensitive: a
+2 % change in b0 alone takes the ideal ripple from 0.1 to 0.42 dB, so a
+leapfrog or biquad-cascade form, or faster copies, is the likely next step.
+The supply row's 5.7 uA is the second-order filter's 40 units of I_f with
+the integrators' 18 units doubled for four pairs of states, at 98 nA. The
+three missed rows stand in signoff/pending.
+
+11. Design failures
 ===================
 
 The failures below were met while designing and were fixed as described.
@@ -908,6 +984,28 @@ The model's distortion record read its own start-up
   The first linearity record read -100 dBc, which was the tone's start-up
   transient in the window. Each tone now settles for 200 us and the window
   spans whole periods, and the record reads the model's numerical floor.
+
+The fourth-order filter's high-Q pair peaked by 12 dB
+  The level copies' lag of 1 to 2.4 degrees at 10 kHz raised the Q of the
+  2.18-Q pair. Running the g2 and g3 copies at 2 I_f halved the peak to
+  6 dB, and the b, a0 and b3 devices are now drawn 26 to 32 % high.
+
+Half-current sinks of kf_integ4 drifted with the corner
+  The W = 2.21 um nb sinks read 0.991, 1.015 and 1.035 of I_f/2 at ss_cold,
+  tt and ff_hot, which left -1.2 to -4.2 % of I_f on the state nodes and
+  moved the gain by -0.57 to +0.45 dB. Every copy of kf_integ4 now runs at
+  I_f from unit sources and unit sinks, which brought the node currents to
+  within -0.1 to -1.1 % and the gain to -0.25 to +0.13 dB (core bench).
+
+Unit pb sources read 1.1 % low at the state node's drain level
+  At 0.24 V of drain voltage a W = 16 um source gave 0.988 to 0.990 of I_f
+  at every corner, so kf_integ4's copy sources are drawn at W = 16.18 um.
+
+The band-edge measure jumped with the ripple's shape
+  Both the last return to the 1 kHz gain and the point 0.1 dB below it
+  jumped to 10 to 13 kHz whenever a valley dipped below that level. The
+  edge is now taken where the gain last leaves the response's own ripple
+  band.
 
 A long-channel level copy drifted with the corner
   A W = 12.88 um, L = 8 um copy pair trimmed to zero offset at tt drifted by
