@@ -774,22 +774,22 @@ corners (schematic with estimated wire loads).
      - 9
      -
    * - Band edge (kHz)
-     - 28.87 to 28.92 over the corners
-     -
-     -
+     - 28.91
+     - 28.87
+     - 28.92
      - 23.5 to 26.5, missed
    * - Passband ripple (dB)
-     - 0.40 to 0.99 over the corners, worst at ff_hot
-     -
-     -
+     - 0.40
+     - 0.76
+     - 0.99
      - 0.5 max, missed at 2 corners
    * - Gain at 1 kHz (dB)
-     - -0.19 to +0.31 over the corners
-     -
-     -
+     - 0.06
+     - -0.19
+     - 0.31
      - within 0.5, met
    * - Supply current, quiescent (uA)
-     - 6.02
+     - 6.01
      - 6.09
      - 6.06
      - 5.7 max, missed
