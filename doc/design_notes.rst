@@ -791,7 +791,7 @@ corners (schematic with estimated wire loads).
    * - Supply current, quiescent (uA)
      - 6.01
      - 6.09
-     - 6.06
+     - 6.05
      - 5.7 max, missed
 
 The calibration holds the band edge to 0.2 % over the corners, so the miss
