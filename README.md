@@ -98,9 +98,17 @@ measurement code and the logic's plain test, then `signoff run` on each
 configuration in signoff/.
 
 The project needs the sign-off command `signoff` on the path, with ngspice 45,
-Verilator, Icarus Verilog, Magic, Python 3 and the SKY130 PDK under
-`$PDK_ROOT`. `make layout` draws the core into build/layout, and `make core`,
+Verilator, Icarus Verilog, Magic, OpenROAD and Yosys, the OpenROAD flow
+scripts under `$FLOW_HOME`, Python 3 and the SKY130 PDK under `$PDK_ROOT`.
+`make layout` draws the core into build/layout, and `make core`,
 `make crossings` and `make mismatch` are design runs outside CI whose
-results are recorded in doc/design_notes.rst.
+results are recorded in doc/design_notes.rst. `make model-run` fits the
+real-number model at tt, and `make model-linearity`, `make model-spectrum`
+and `make model-calibration` run its long records. `make logic-bench` and
+`make logic-flow` run the logic's benches and its OpenROAD flow, and
+`make cheby` the fourth-order Chebyshev version. `make datasheet-plots`
+draws the datasheet's plots from the last sign-off run (it needs
+matplotlib), and `make layout-plots` the layouts (it needs the klayout
+module under `$PYTHON_EXE`).
 Only a run whose last line is `SIGNOFF PASS` is signed off. Rows and parts not
 met or not built yet are listed in signoff/pending, which CI prints.
