@@ -22,9 +22,7 @@ import sys
 
 import numpy as np
 
-
-class MeasureError(Exception):
-    pass
+from kfmeasure import MeasureError, read_table
 
 
 # ---------------------------------------------------------------------------
@@ -161,27 +159,10 @@ def widths_text():
 # ---------------------------------------------------------------------------
 def read_gain(path):
     """Frequency and gain in dB from a wrdata table of two columns."""
-    if not os.path.isfile(path):
-        raise MeasureError(f"no table at {path}")
-    rows = []
-    with open(path) as handle:
-        for number, line in enumerate(handle, 1):
-            words = line.split()
-            if not words:
-                continue
-            try:
-                values = [float(word) for word in words]
-            except ValueError:
-                raise MeasureError(f"{path}:{number}: not a number row: {line.strip()[:60]}")
-            if len(values) != 2:
-                raise MeasureError(f"{path}:{number}: {len(values)} columns, expected 2")
-            rows.append(values)
-    if len(rows) < 16:
-        raise MeasureError(f"{path}: {len(rows)} rows, too few to measure")
-    table = np.array(rows)
-    if not np.all(np.isfinite(table)):
-        raise MeasureError(f"{path}: holds nan or inf")
-    return table[:, 0], table[:, 1]
+    frequency, (gain,) = read_table(path, 1)
+    if len(frequency) < 16:
+        raise MeasureError(f"{path}: {len(frequency)} rows, too few to measure")
+    return frequency, gain
 
 
 def falls_through(relative, level, start, stop):
