@@ -541,3 +541,82 @@ The table keeps them in the same form.
      - Not fixed. A symmetric trunk order gave 1.5 to 2 dB less in the
        worst sample and was not kept (design notes, section 7).
      - supply_rejection (signoff/pending).
+
+7. Review of the fourth round of changes
+========================================
+
+The splitter's follower at a fifth of its density, the real-number model and
+its bench, the logic's benches and flow, and the fourth-order Chebyshev
+version were reviewed from the specification, the plan and a list of the
+changes, with no access to the tree. The reviewer worked the cases by hand
+arithmetic and ran no simulation.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - Severity
+     - Failing case
+     - Fix or reason for none
+     - Covered by
+   * - T1
+     - serious
+     - Table 1's polynomial is normalised to its ripple edge, and its -3 dB
+       point lies at 1.217 w0 (30.4 kHz ideal). With k = 34/21 the edge
+       cannot land at 25 kHz if it is read at -3 dB.
+     - The band_edge row reads the edge of the ripple band, which the
+       ideal polynomial puts at 25.00 kHz (unit test). The 28.9 kHz of the
+       schematic comes from the readers drawn 26 to 32 % high for the
+       copies' lag. Not fixed; renormalising to -3 dB is a choice of
+       definition that the row would have to state.
+     - band_edge of kologfilter4 (signoff/pending).
+   * - T2
+     - serious
+     - model_agreement cannot fail for a wrong ramp: the model's effective
+       ramp capacitance is fitted where the transistors crossed at code 31,
+       so a ramp capacitor 10 % small moves both searches by the same 9 LSB.
+     - Not fixed. The row stands as met, but only the core's n and the
+       curvature of the cutoff against code are really compared. The
+       proposed fix takes the capacitance from the ramp's slope at another
+       code and compares with the response bench's extracted figure.
+     - model_agreement; the cutoff rows catch a wrong ramp.
+   * - T3
+     - serious
+     - The companion form is sensitive: 1 % sigma on each coefficient puts
+       23 % of samples above 0.5 dB of ripple (3000 samples, ideal model),
+       and the lag make-up was set from schematic loads.
+     - Not fixed. A cascade of two biquads (Q 0.619 and 2.183) gives 0.1 %
+       of samples above 0.5 dB in the same arithmetic, and is the next
+       step (design notes, section 10).
+     - passband_ripple of kologfilter4 (signoff/pending).
+   * - T4
+     - serious
+     - The fourth-order filter draws 6.01 to 6.09 uA against its 5.7 uA
+       row.
+     - Not fixed. The reviewer's saving of 0.7 uA from renormalised
+       coefficients follows T1's -3 dB definition and was not run.
+     - supply_current of kologfilter4 (signoff/pending).
+   * - T5
+     - minor
+     - The drift figure misses the core's n(T), because the core's n is
+       fitted at the corner's own temperature only, and noise and supply
+       rejection are parameters left at zero.
+     - Not fixed. The drift row is a stretch row, and the printed 7.2 to
+       7.5 % is the model's figure as built (design notes, section 8).
+     - drift (stretch).
+   * - T6
+     - minor
+     - en's release is not timed, and the plan names no reset
+       synchroniser, so flops could leave reset in different cycles.
+     - No fix needed: kf_cal clears asynchronously on en and releases
+       through a two-flop synchroniser (rst_sync_q), so the registers
+       leave reset on rst_n, a register output that the flow times.
+     - logic_bench (en dropped and raised again in each phase),
+       logic_setup, logic_hold.
+   * - T7
+     - minor
+     - The splitter change is shown at 1.62 V and 0 C only, with the
+       follower's margin given at tt.
+     - The split_loop bench runs at the three corners (47.5 to 49.9
+       degrees); the crossings were not rerun after the change.
+     - stability_split_follower at the three corners.
