@@ -114,9 +114,7 @@ tt (1.8 V, 27 C), ss_cold (1.62 V, 0 C) and ff_hot (1.98 V, 70 C).
 
 Before the search the DAC holds code 32, its reset value. The table gives
 the -3 dB frequency at that code and after calibration at each corner, from
-the response bench (design run `signoff sim signoff/kologfilter.toml
-response --corner tt,ss_cold,ff_hot --samples 0`, extracted core). The
-calibrated figures equal those of the CI run.
+the response bench of the CI run (extracted core).
 
 .. list-table::
    :header-rows: 1
@@ -219,7 +217,7 @@ supply cannot carry, so it stays missed by design.
 
 The supply current is taken from a transient after calibration with the
 clock stopped (powerup bench, CI run), and at a DC input from an operating
-point after calibration (response bench, design run as in section 4). The
+point after calibration (response bench, CI run). The
 output offset is outp - outn at no input, from the same operating point.
 The noise density is the output noise integrated from 1 Hz to 25 kHz
 (noise bench, CI run) divided by the square root of the band, and is an
@@ -275,8 +273,8 @@ analysis in ngspice.
 
 The real-number model (model/kf_model.sv) takes its parameters from block
 simulations at each corner and calibrates through kf_cal. The table
-compares its calibrated cutoff with the transistors' (model bench, design
-run at each corner, extracted core), and gives its drift when the code found
+compares its calibrated cutoff with the transistors' (model bench, CI run,
+extracted core), and gives its drift when the code found
 at 27 C is held from 0 to 70 C. These drift figures come from the model.
 
 .. list-table::
