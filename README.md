@@ -66,13 +66,28 @@ three corners, or over the mismatch samples where the row has them.
 | pb loop phase margin (own row) | 45 deg min | 65.9 deg | tt | met |
 | Splitter follower phase margin (own row) | 45 deg min | 47.5 deg | tt | met |
 | THD at 8 I_Q (stretch) | -40 dBc max | -21.2 dBc | tt | missed |
+| Model against transistors, calibrated cutoff | within 3 % | -0.09 % | ss_cold | met |
+| Cutoff drift 0 to 70 C, one calibration, model (stretch) | within 3 % | 7.45 % | ss_cold | missed |
+| Logic self-checking bench, failures | 0 | 0 | | met |
+| Logic reset test, unknown outputs | 0 | 0 | | met |
+| Logic flow, routing and DRC violations | 0 | 0 | | met |
+| Logic flow, setup and hold slack, slow and fast, 5 % derate | 0 ns min | 5.27 and 0.099 ns | | met |
 
 The calibrated codes are 59, 31 and 9 at ss_cold, tt and ff_hot. The
 supply current with a DC input of 2 I_Q is 4.38 uA at tt. The planted b1
-fault is caught by the typical function row, and the planted layout fault
-of kf_integ by its LVS. The model, the logic's bench, reset test and flow
-rows are not built yet. Every unmet row and unbuilt part is listed with its
-reason in signoff/pending.
+fault and the planted 32:1 threshold fault are caught by the typical
+function row, the planted layout fault of kf_integ by its LVS, and the
+planted logic fault (cmp sampled half a period early) by the logic bench.
+Every unmet row is listed with its reason in signoff/pending. The
+datasheet is doc/datasheet.rst.
+
+The fourth-order 0.1 dB Chebyshev version (design/kologfilter4.spice,
+signoff/kologfilter4.toml, schematic) calibrates at every corner, with
+codes 31, 59 and 9, and its own rows run in the same CI run: gain at 1 kHz
+-0.19 to +0.31 dB (met), band edge 28.87 to 28.92 kHz against 23.5 to
+26.5 kHz, passband ripple 0.40 to 0.99 dB against 0.5 dB, and supply
+current 6.01 to 6.09 uA against 5.7 uA (all three missed, listed in
+signoff/pending).
 
 The drawn blocks each pass DRC, LVS and their gain row alone at the three
 corners in the same CI run.
@@ -83,11 +98,10 @@ corners in the same CI run.
 | kf_integ | 67 629 | -0.38 |
 | kf_diff | 9 342 | -0.17 |
 
-The layouts are shown in doc/plots/BLOCK_layout.png. The CI run took 29.8
-minutes of wall time on 8 cores and 141 minutes of CPU time, while other
-design runs shared the machine for all of it. The longest single bench runs
-in that run were the system bench at tt (9.2 minutes), and the noise and
-powerup benches at tt (6.6 minutes each), far more than the 60 s aimed at.
+The layouts are shown in doc/plots/BLOCK_layout.png. The CI run took 24.4
+minutes of wall time on 8 cores and 140 minutes of CPU time, with nothing
+else running on the machine. Several single bench runs (the tone, noise and
+powerup benches) take several minutes each, more than the 60 s aimed at.
 
 ## 3. Use
 
