@@ -100,8 +100,8 @@ corners in the same CI run.
 
 The layouts are shown in doc/plots/BLOCK_layout.png. The CI run took 24.4
 minutes of wall time on 8 cores and 140 minutes of CPU time, with nothing
-else running on the machine. Several single bench runs (the tone, noise and
-powerup benches) take several minutes each, more than the 60 s aimed at.
+else running on the machine. The longest single bench runs are the tone benches (distortion and
+system), 3.3 to 4.3 minutes each, more than the 60 s aimed at.
 
 ## 3. Use
 
