@@ -51,7 +51,9 @@ The analog top kologfilter and the logic kf_cal have the pins below.
      - PTAT bias current drawn by the host, 100 nA at 27 C
    * - en
      - input
-     - powers the filter, the DAC and the bias lines
+     - powers the filter, the DAC and the bias lines and starts the search.
+       Raise en only once vdd is within 1.62 to 1.98 V and the clock runs.
+       A search made while vdd ramps sets a wrong code.
    * - init
      - input, from kf_cal
      - high during the start window, speeds the bias lines and shorts the halves
@@ -186,7 +188,8 @@ from the CI run.
      - 61.2 dB
      - ff_hot
      - met
-   * - Calibration and output settled, from en
+   * - Calibration and output settled, from en: output within 1 % of its
+       final value, with a DC input of about 2 I_Q
      - 150 us
      - 146.2 us
      - ff_hot
@@ -262,7 +265,8 @@ analysis in ngspice.
      - 2.5
      - 2.9
      - pA/sqrt(Hz)
-   * - Calibration and settling time
+   * - Calibration and settling time, from en, to within 1 % of the final
+       output, DC input of about 2 I_Q
      - 145.2
      - 143.5
      - 146.2
@@ -306,7 +310,7 @@ at 27 C is held from 0 to 70 C. These drift figures come from the model.
      - 7.2
 
 The drift stretch row (3 %) is missed, so the filter must be calibrated at
-power-up at its operating temperature. The search logic passes its
+power-up at its operating temperature and supply. The search logic passes its
 self-checking bench over all 64 codes and its reset test, and the OpenROAD
 flow of kf_cal on sky130_fd_sc_hd gives no violation, 5.27 ns of setup slack
 and 0.099 ns of hold slack over the slow and fast corners with 5 % derate

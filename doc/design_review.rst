@@ -620,3 +620,26 @@ arithmetic and ran no simulation.
      - The split_loop bench runs at the three corners (47.5 to 49.9
        degrees); the crossings were not rerun after the change.
      - stability_split_follower at the three corners.
+
+8. Cases found after the fourth round
+=====================================
+
+Each row is a failing case found after the review of section 7, by use of the
+circuit or its documents rather than by a reviewer of the plan.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - Severity
+     - Failing case
+     - Fix or reason for none
+     - Covered by
+   * - U1
+     - minor
+     - The datasheet gave no settling band or input, no order of supply,
+       clock and en, and asked for a new trim on temperature but not on
+       supply.
+     - The band and input, the order of en and the supply are stated in the
+       datasheet.
+     - Documents only; no run.
