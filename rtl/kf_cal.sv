@@ -20,7 +20,7 @@ module kf_cal (
   // Sequence constants
   // ---------------------------------------------------------------------------
 
-  localparam int unsigned StartCycles = 24;
+  localparam int unsigned StartCycles = 20;
   localparam int unsigned InitCycles  = 12;
   localparam int unsigned SyncCycles  = 2;
   localparam int unsigned RampCycles  = 16;

@@ -16,7 +16,7 @@ module kf_cal_model_tb;
   localparam real EdgeNs        = 10.0;
   localparam real StepNs        = 20.0;
   localparam real EdgeStepNs    = 2.0;
-  localparam int  DoneEdge      = 144;
+  localparam int  DoneEdge      = 140;
   localparam int  DoneLimit     = 200;
   localparam int  HoldCycles    = 20;
   localparam int  LowCycles     = 3;

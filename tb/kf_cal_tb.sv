@@ -17,12 +17,12 @@ module kf_cal_tb;
   localparam real ModelStepNs   = 5.0;
   localparam real SettleTauNs   = 434.3;
 
-  localparam int FirstRelease = 24;
+  localparam int FirstRelease = 20;
   localparam int InitFall     = 12;
   localparam int BitPeriod    = 20;
   localparam int SettleCycle  = 1;
   localparam int LastReset    = 3;
-  localparam int DoneEdge     = 144;
+  localparam int DoneEdge     = 140;
   localparam int HandCycles   = 3;
   localparam int EdgeLimit    = 300;
   localparam int Ramps        = 6;
@@ -335,7 +335,7 @@ module kf_cal_tb;
         miss($sformatf("ramp %0d trial code %b", k, release_code[k][5:0]));
       end
     end
-    if (done_at - en_rise_at < 143000.0 || done_at - en_rise_at > 144000.0) begin
+    if (done_at - en_rise_at < 1000.0 * (DoneEdge - 1) || done_at - en_rise_at > 1000.0 * DoneEdge) begin
       miss($sformatf("done %0.1f us after en", (done_at - en_rise_at) / 1000.0));
     end
   endtask
