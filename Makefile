@@ -6,7 +6,7 @@ PYTHON   ?= python3
 SIGNOFF  ?= signoff
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all build sim test unit signoff characterise comp-delay dac-lines pb-loop core mismatch crossings layout layout-plots datasheet-plots clean
+.PHONY: all build sim test unit signoff characterise comp-delay dac-lines pb-loop core mismatch crossings targets layout layout-plots datasheet-plots clean
 
 all: build
 
@@ -96,6 +96,11 @@ mismatch: build layout
 crossings: build layout
 	$(SIGNOFF) sim benches/design_runs.toml block_kf_split block_kf_integ block_kf_diff dac_lines comp_delay core response \
 	  --corner ss_cold_hv,ff_hot_lv,ss_passives_low,ff_passives_high --samples 0 --out build/runs/crossings
+
+# The search's target at every corner and crossing, from its trial ramps
+targets: build layout
+	$(SIGNOFF) sim benches/design_runs.toml trials \
+	  --corner tt,ss_cold,ff_hot,ss_cold_hv,ff_hot_lv,ss_passives_low,ff_passives_high --samples 0 --out build/runs/targets
 
 # Datasheet plots from the last sign-off run of the whole filter
 datasheet-plots:

@@ -74,7 +74,7 @@ The analog top kologfilter and the logic kf_cal have the pins below.
      - 1 MHz clock
    * - done
      - output of kf_cal
-     - high once the code is set, 141 us after en
+     - high once the code is set, 140 us after en
 
 3. Operating conditions
 =======================

@@ -302,7 +302,12 @@ replica's nfet lines take core units from pb.
 The ramp capacitor is the core's 10 pF plus 0.22 pF, the mean wiring and
 well capacitance that extraction finds on a core state node, less the
 0.78 pF that the comparator's input adds, and the ramp node carries the
-matched gate load of the exponential devices. Its lower plate follows a copy
+matched gate load of the exponential devices. The search keeps the largest
+code whose ramp has not crossed, so the cutoff lands up to one DAC step
+below the ramp's target, 1.2 % near code 18 and 0.8 % near code 60. The
+capacitor is drawn 0.4 % above that sum, so that the band of one step sits
+midway between the limits at the lowest target (ss, 1.62 V, 0 C, passives
+low) and the highest (ff, 1.98 V, 70 C, passives high). Its lower plate follows a copy
 of the low node through a flipped follower, so a low node still settling
 after a code step moves the ramp with it.
 
@@ -374,7 +379,7 @@ operation (unit current -0.02 to -0.03 %), because the amplifier's offset
 reaches pb only through the diode's drain conductance. The row
 stability_pb_amplifier holds 45 degrees.
 The code register takes the comparator's decision on the falling edge after
-the sample, init lasts 12 cycles, and done comes 144 us after en.
+the sample, init lasts 12 cycles, and done comes 140 us after en.
 
 kf_comp has an lvt input pair of W = 80 um, L = 8 um with its wells on vdd,
 nfet diode loads of W = 4 um, L = 20 um with cross-coupled W = 1.4 um
@@ -410,7 +415,7 @@ samples of the row are a favourable draw. The comparator's input now loads
 the ramp with about 0.96 pF between the ramp's foot and the crossing, 0.78 pF
 more than before, and the ramp capacitor is smaller by that much.
 
-kf_cal searches with 24 start cycles. init is high for the first 12, while
+kf_cal searches with 20 start cycles. init is high for the first 12, while
 the bias lines are boosted and the integrator halves are shorted, and the
 replica gets one whole reset before the first ramp.
 
@@ -454,40 +459,99 @@ on this tree, with the core extracted from its layout.
      - ss_passives_low
      - ff_passives_high
    * - Whole filter: code, cutoff (kHz)
-     - 54, 24.33
-     - 11, 25.47
-     - 17, 23.69
-     - 45, 25.52
+     - 56, 24.61
+     - 13, 26.15
+     - 18, 23.61
+     - 47, 26.22
    * - Whole filter: gain at 1 kHz (dB)
-     - 0.15
-     - -0.06
-     - -0.10
-     - 0.13
+     - -0.04
+     - 0.20
+     - -0.21
+     - 0.33
    * - Largest ramp residue at a release (uV)
-     - 356
-     - 381
-     - 367
-     - 244
+     - 172
+     - 470
+     - 240
+     - 274
    * - Block gains: kf_split, kf_integ, kf_diff (dB)
-     - 0.01, -0.11, -0.17
-     - 0.00, -0.26, -0.14
-     - 0.01, -0.26, -0.17
-     - 0.00, -0.17, -0.15
+     - 0.01, -0.31, -0.17
+     - 0.00, 0.03, -0.14
+     - 0.01, -0.36, -0.17
+     - 0.01, 0.05, -0.15
    * - Comparator delay (ns), current (uA)
-     - 260, 2.73
-     - 270, 2.71
-     - 258, 2.57
-     - 268, 2.77
+     - 263, 2.72
+     - 266, 2.71
+     - 252, 2.58
+     - 269, 2.77
    * - DAC span (max/min of nominal), DNL (LSB)
-     - 1.40/0.70, 0.04
+     - 1.39/0.70, 0.04
      - 1.40/0.70, 0.05
      - 1.40/0.70, 0.04
-     - 1.40/0.70, 0.05
+     - 1.39/0.70, 0.05
 
-Every block works at every crossing and the cutoff and gain limits hold,
-but ss_passives_low leaves the cutoff 0.8 % inside its lower limit, and the
-ramp residue exceeds the 0.3 mV aim at some releases of three crossings.
-Neither is mended yet, and the residue is listed in signoff/pending.
+Every block works at every crossing and the cutoff and gain limits hold at
+the iptat of each crossing. The ramp residue exceeds the 0.3 mV aim at
+ff_hot_lv, where it moves the crossing time by about 0.4 %, and the cutoff
+found there is included in the figure above.
+
+The search keeps the largest code whose ramp has not crossed, so for any
+iptat the cutoff lies within one code step below the ramp's target.
+``make targets`` takes the target from the trial ramp that crosses nearest
+its sampling edge, with the DAC's 63 + code scaling and 0.27 us of
+comparator delay, and gives the lowest cutoff as the target less one code
+step. The table below comes from its run on this tree (extracted core).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Code found
+     - Cutoff found (kHz)
+     - Target (kHz)
+     - Lowest, one step below (kHz)
+   * - tt
+     - 31
+     - 24.59
+     - 24.82
+     - 24.56
+   * - ss_cold
+     - 59
+     - 23.93
+     - 24.06
+     - 23.87
+   * - ff_hot
+     - 9
+     - 25.88
+     - 26.23
+     - 25.87
+   * - ss_cold_hv
+     - 56
+     - 24.61
+     - 24.66
+     - 24.46
+   * - ff_hot_lv
+     - 13
+     - 26.15
+     - 26.20
+     - 25.86
+   * - ss_passives_low
+     - 18
+     - 23.61
+     - 23.85
+     - 23.56
+   * - ff_passives_high
+     - 47
+     - 26.22
+     - 26.45
+     - 26.21
+
+The cutoff after calibration therefore stays within 23.56 to 26.45 kHz for
+any iptat at these corners, 0.25 % and 0.19 % inside the limits.
+signoff/kologfilter_search.toml runs the whole search where it ends worst.
+At ss_passives_low and ff_passives_high iptat is stepped across the code
+change nearest its value, and at ff 1.98 V 0 C and ff_hot iptat is set so
+that the search clears its last bit, with en 20 ns after a clock edge and a
+DC input of I_Q.
 
 6. Mismatch runs
 ================
@@ -728,8 +792,8 @@ max delay with hold set false. Every output carries a 10 ns max delay from
 its clock edge with the clock tree included, because the ramp's length runs
 from the ramp_rst edge to the cmp sampling edge. Its run gave no violation,
 5.27 ns of setup slack (ramp_rst at the slow corner) and 0.099 ns of hold
-slack, at the flow's repair margin of 0.1 ns. Done comes at the 144th edge,
-about 143.7 us after en.
+slack, at the flow's repair margin of 0.1 ns. Done comes at the 140th edge,
+about 139.7 us after en.
 
 10. Fourth-order Chebyshev version
 ==================================
@@ -1022,3 +1086,20 @@ vlnggen named its library ".so"
   ngspice vlnggen names its library after the first .v argument, and with
   only .sv sources it wrote a file called ".so". The make rule links the
   wrapper in under a .v name.
+
+Rounding band below the lower limit at the slowest crossing
+  At ss, 1.62 V, 0 C with the passives low, iptat just past a code change
+  left the cutoff at 23.48 kHz (code 17). The ramp's target sat near
+  23.76 kHz there, and k allowed only half a step of rounding on average,
+  while the search can land a whole step (1.2 %) low. Moving 0.4 pF of the
+  ramp's MIM to pfet gate load cancelled the passives' share of the spread
+  but added a process share of about the same size, so it was not kept. The
+  ramp capacitor is now 0.4 % larger, which centres the band between the
+  crossings with the lowest and the highest target.
+
+Output settled after 150 us when the last bit was cleared
+  With en just after a clock edge and the last ramp clearing its bit, the
+  final code step and the hand-over at done left the output 1.7 % low near
+  145 us, and it settled 150.5 to 151.6 us after en at the fast corners.
+  Every earlier run ended on an odd code with en 0.5 us before an edge, so
+  none had a final code step. The search now starts four cycles sooner.

@@ -638,8 +638,20 @@ circuit or its documents rather than by a reviewer of the plan.
    * - U1
      - minor
      - The datasheet gave no settling band or input, no order of supply,
-       clock and en, and asked for a new trim on temperature but not on
-       supply.
-     - The band and input, the order of en and the supply are stated in the
-       datasheet.
-     - Documents only; no run.
+       clock and en, and no new trim on supply.
+     - Stated in the datasheet's rows, pins table and model section.
+     - Documents only, no run.
+   * - U2
+     - minor
+     - The search can land one DAC step below its target, leaving
+       23.48 kHz at ss, 1.62 V, 0 C, passives low.
+     - Ramp capacitor 0.4 % larger, centring the rounding band between the
+       extreme crossings.
+     - cutoff_iptat_step (signoff/kologfilter_search.toml).
+   * - U3
+     - minor
+     - A cleared last bit, with en just after a clock edge, settled 150.5
+       to 151.6 us after en at the fast corners.
+     - The search starts four cycles sooner, so done comes at the 140th
+       edge.
+     - settle_last_bit_cleared (signoff/kologfilter_search.toml).

@@ -1,12 +1,13 @@
 #!/usr/bin/env python3
 # ---------------------------------------------------------------------------
-# kfmeasure.py  tone, distortion, settling and loop measurements
+# kfmeasure.py  tone, settling, loop and search measurements
 # ---------------------------------------------------------------------------
 """Measurements that ngspice's own meas cannot make.
 
 Each command reads a table written by ngspice's wrdata (time and value
-columns in pairs) and prints figures as "name = number". A missing, empty or
-garbled table raises an error and exits non-zero. The pb-loop and split-loop
+columns in pairs), or for the target command the rows that
+benches/trials.sp echoes, and prints figures as "name = number". A missing,
+empty or garbled table raises an error and exits non-zero. The pb-loop and split-loop
 commands run their own deck first, on a copy of kf_dac whose pb amplifier
 output is cut open, or of kf_split whose follower loop is cut open.
 """
@@ -317,6 +318,59 @@ def echoed(log, names):
 
 
 # ---------------------------------------------------------------------------
+# Search target
+# ---------------------------------------------------------------------------
+def read_numbers(path, columns):
+    """Rows of a plain whitespace table with the given number of columns."""
+    if not os.path.isfile(path):
+        raise MeasureError(f"no table at {path}")
+    rows = []
+    with open(path) as handle:
+        for number, line in enumerate(handle, 1):
+            words = line.split()
+            if not words:
+                continue
+            try:
+                values = [float(word) for word in words]
+            except ValueError:
+                raise MeasureError(f"{path}:{number}: not a number row: {line.strip()[:60]}")
+            if len(values) != columns or not all(math.isfinite(value) for value in values):
+                raise MeasureError(f"{path}:{number}: expected {columns} finite numbers")
+            rows.append(values)
+    if not rows:
+        raise MeasureError(f"{path}: no rows")
+    return rows
+
+
+def search_target(trials, code, cutoff, delay):
+    """Target code, target cutoff and the lowest cutoff one code step below.
+
+    The DAC gives I_f in proportion to 63 + code, and a ramp's crossing time
+    less the comparator's delay in inverse proportion. The trial whose rise
+    lies nearest its sampling edge sets the code at which the ramp would
+    cross exactly there. Each trial is (code, release, rise, sample), with
+    rise 0 for a ramp that did not cross.
+    """
+    crossed = []
+    for trial_code, release, rise, sample in trials:
+        if not 0 <= trial_code <= 63 or trial_code != int(trial_code):
+            raise MeasureError(f"trial code {trial_code} is not a code")
+        if sample <= release + delay:
+            raise MeasureError("a sampling edge lies before its release")
+        if rise != 0:
+            if rise <= release + delay:
+                raise MeasureError("a comparator rise lies before its ramp could cross")
+            crossed.append((trial_code, release, rise, sample))
+    if not crossed:
+        raise MeasureError("no trial ramp crossed")
+    trial_code, release, rise, sample = min(crossed, key=lambda trial: (abs(trial[2] - trial[3]), trial[0]))
+    units = (63 + trial_code) * (rise - delay - release) / (sample - delay - release)
+    target = cutoff * units / (63 + code)
+    below = math.floor(units) - 63
+    return units - 63, target, target * (63 + below) / (64 + below)
+
+
+# ---------------------------------------------------------------------------
 # Commands
 # ---------------------------------------------------------------------------
 def run_distortion(arguments):
@@ -350,6 +404,15 @@ def run_settle(arguments):
         settled = max(settled, read_time(arguments.done) - arguments.start)
     print(f"final_na = {final * 1e9:.4f}")
     print(f"settle_us = {settled * 1e6:.4f}")
+
+
+def run_target(arguments):
+    trials = read_numbers(arguments.table, 4)
+    ((code, cutoff),) = read_numbers(arguments.final, 2)
+    target_code, target, lowest = search_target(trials, code, cutoff, arguments.delay)
+    print(f"target_code = {target_code:.3f}")
+    print(f"target_khz = {target * 1e-3:.4f}")
+    print(f"lowest_khz = {lowest * 1e-3:.4f}")
 
 
 def run_noise_top(arguments):
@@ -498,6 +561,12 @@ def main(argv=None):
     settle.add_argument("--done", help="file holding the time at which calibration was done")
     settle.set_defaults(run=run_settle)
 
+    target = commands.add_parser("target")
+    target.add_argument("table", help="trials.txt: code, release, rise and sample of each trial")
+    target.add_argument("--final", default="final.txt", help="code found and its cutoff in Hz")
+    target.add_argument("--delay", type=float, default=0.27e-6, help="comparator delay, in seconds")
+    target.set_defaults(run=run_target)
+
     noise = commands.add_parser("noise-top")
     noise.add_argument("table")
     noise.set_defaults(run=run_noise_top)
@@ -521,7 +590,7 @@ def main(argv=None):
 
     arguments = parser.parse_args(argv)
     if os.environ.get("SIGNOFF_DIR"):
-        for name in ("table", "done"):
+        for name in ("table", "done", "final"):
             path = getattr(arguments, name, None)
             if path and not os.path.isabs(path):
                 setattr(arguments, name, os.path.join(os.environ["SIGNOFF_DIR"], path))

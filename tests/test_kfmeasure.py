@@ -356,3 +356,74 @@ def test_split_cut_with_two_feeds_fails():
     text = (CASES / "split_loop_netlist.spice").read_text().replace("X4 mb x s s", "X4 vdd x s s")
     with pytest.raises(kfmeasure.MeasureError):
         kfmeasure.cut_split_loop(text)
+
+
+# ---------------------------------------------------------------------------
+# Search target
+# ---------------------------------------------------------------------------
+TRIALS = [
+    (32, 19.5e-6, 0.0, 35.5e-6),
+    (16, 39.5e-6, 55.0e-6, 55.5e-6),
+    (24, 59.5e-6, 74.9e-6, 75.5e-6),
+    (20, 79.5e-6, 95.2e-6, 95.5e-6),
+    (18, 99.5e-6, 0.0, 115.5e-6),
+    (19, 119.5e-6, 135.4e-6, 135.5e-6),
+]
+
+
+def test_search_target_known_answer():
+    # code 19 crosses 15.9 us after release, 0.1 us before its sample
+    target_code, target, lowest = kfmeasure.search_target(TRIALS, 18, 23612.0, 0.0)
+    assert target_code == pytest.approx(82 * 15.9 / 16.0 - 63)
+    assert target == pytest.approx(23612.0 * 82 * 15.9 / 16.0 / 81)
+    assert lowest == pytest.approx(target * 81 / 82)
+
+
+def test_search_target_either_order():
+    forward = kfmeasure.search_target(TRIALS, 18, 23612.0, 0.27e-6)
+    backward = kfmeasure.search_target(list(reversed(TRIALS)), 18, 23612.0, 0.27e-6)
+    assert forward == pytest.approx(backward)
+
+
+def test_search_target_delay_counts():
+    plain = kfmeasure.search_target(TRIALS, 18, 23612.0, 0.0)[0]
+    delayed = kfmeasure.search_target(TRIALS, 18, 23612.0, 0.27e-6)[0]
+    assert delayed == pytest.approx(82 * (15.9 - 0.27) / (16.0 - 0.27) - 63)
+    assert delayed < plain
+
+
+def test_search_target_without_crossing_fails():
+    with pytest.raises(kfmeasure.MeasureError):
+        kfmeasure.search_target([(trial[0], trial[1], 0.0, trial[3]) for trial in TRIALS], 18, 23612.0, 0.0)
+
+
+def test_search_target_garbled_trials_fail():
+    with pytest.raises(kfmeasure.MeasureError):
+        kfmeasure.search_target([(18.5, 99.5e-6, 115.0e-6, 115.5e-6)], 18, 23612.0, 0.0)
+    with pytest.raises(kfmeasure.MeasureError):
+        kfmeasure.search_target([(18, 99.5e-6, 99.0e-6, 115.5e-6)], 18, 23612.0, 0.0)
+    with pytest.raises(kfmeasure.MeasureError):
+        kfmeasure.search_target([(18, 115.5e-6, 116.0e-6, 99.5e-6)], 18, 23612.0, 0.0)
+
+
+def test_target_command(tmp_path, capsys):
+    trials = tmp_path / "trials.txt"
+    trials.write_text("".join(f"{code} {release} {rise} {sample}\n" for code, release, rise, sample in TRIALS))
+    final = tmp_path / "final.txt"
+    final.write_text("18 23612\n")
+    assert kfmeasure.main(["target", str(trials), "--final", str(final), "--delay", "0"]) == 0
+    printed = kfmeasure.echoed(capsys.readouterr().out, ["target_code", "target_khz", "lowest_khz"])
+    assert printed["target_khz"] == pytest.approx(23.612 * 82 * 15.9 / 16.0 / 81, abs=1e-4)
+
+
+def test_target_command_garbled_fails(tmp_path):
+    trials = tmp_path / "trials.txt"
+    trials.write_text("18 99.5e-6 115.0e-6\n")
+    final = tmp_path / "final.txt"
+    final.write_text("18 23612\n")
+    assert kfmeasure.main(["target", str(trials), "--final", str(final)]) == 2
+    trials.write_text("18 99.5e-6 nan 115.5e-6\n")
+    assert kfmeasure.main(["target", str(trials), "--final", str(final)]) == 2
+    trials.write_text("18 99.5e-6 115.0e-6 115.5e-6\n")
+    final.write_text("code 23612\n")
+    assert kfmeasure.main(["target", str(trials), "--final", str(final)]) == 2

@@ -115,8 +115,8 @@ The project needs the sign-off command `signoff` on the path, with ngspice 45,
 Verilator, Icarus Verilog, Magic, OpenROAD and Yosys, the OpenROAD flow
 scripts under `$FLOW_HOME`, Python 3 and the SKY130 PDK under `$PDK_ROOT`.
 `make layout` draws the core into build/layout, and `make core`,
-`make crossings` and `make mismatch` are design runs outside CI whose
-results are recorded in doc/design_notes.rst. `make model-run` fits the
+`make crossings`, `make targets` and `make mismatch` are design runs
+outside CI whose results are recorded in doc/design_notes.rst. `make model-run` fits the
 real-number model at tt, and `make model-linearity`, `make model-spectrum`
 and `make model-calibration` run its long records. `make logic-bench` and
 `make logic-flow` run the logic's benches and its OpenROAD flow, and
