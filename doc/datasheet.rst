@@ -138,7 +138,14 @@ the response bench of the CI run (extracted core).
      - 9
      - 25.88
 
-Over 16 mismatch samples at tt the calibrated cutoff runs from 22.86 to
+The search keeps the largest code whose ramp has not crossed, so the
+cutoff lands up to one code step (0.8 to 1.4 %) below the replica's target.
+For any iptat the calibrated cutoff stays within 23.56 to 26.45 kHz at the
+three corners and at the crossings of supply, temperature and passives
+(``make targets``, a design run on the extracted core, design notes,
+section 5).
+
+Over 16 mismatch samples at tt the calibrated cutoff runs from 23.09 to
 26.41 kHz (3.2 % sigma), and one sample lies outside 25 kHz within 6 %. A
 run of 48 samples of another seed gives 5.0 % sigma at tt and 5.2 % at
 ss_cold (design notes, section 6).
@@ -165,7 +172,7 @@ from the CI run.
      - met
    * - -3 dB frequency, 16 mismatch samples
      - 23.5 to 26.5 kHz
-     - 22.86 kHz
+     - 23.09 kHz
      - tt sample 14
      - missed, 1 of 16
    * - Passband gain at 1 kHz
@@ -191,7 +198,7 @@ from the CI run.
    * - Calibration and output settled, from en: output within 1 % of its
        final value, with a DC input of about 2 I_Q
      - 150 us
-     - 146.2 us
+     - 142.0 us
      - ff_hot
      - met
    * - Supply current after calibration
@@ -214,6 +221,14 @@ The passband gain over the same 16 mismatch samples runs from -0.61 to
 +0.76 dB (0.37 dB sigma), and 4 samples lie outside 0.5 dB. The stretch row
 at 8 I_Q needs a differencer standing current of 8 I_f, which the 4 uA
 supply cannot carry, so it stays missed by design.
+
+The search's end cases run in their own configuration
+(signoff/kologfilter_search.toml, same CI run). With iptat stepped across
+the code change nearest its value, the cutoff runs from 23.56 kHz at ss,
+1.62 V, 0 C with the passives low to 26.42 kHz at ff, 1.98 V, 70 C with the
+passives high. With the last ramp clearing its bit, en 20 ns after a clock
+edge and a DC input of I_Q, the output settles 146.0 us after en at ff_hot
+and 147.0 us at ff, 1.98 V, 0 C.
 
 6. Supply current, offset and noise
 ===================================
@@ -267,9 +282,9 @@ analysis in ngspice.
      - pA/sqrt(Hz)
    * - Calibration and settling time, from en, to within 1 % of the final
        output, DC input of about 2 I_Q
-     - 145.2
-     - 143.5
-     - 146.2
+     - 141.0
+     - 139.5
+     - 142.0
      - us
 
 7. Model and logic
@@ -304,16 +319,21 @@ at 27 C is held from 0 to 70 C. These drift figures come from the model.
      - 7.5
    * - ff_hot
      - 25.88
-     - 25.88
-     - -0.02
-     - 24.19, 26.87
+     - 26.21
+     - 1.26
+     - 24.50, 27.20
      - 7.2
+
+At ff_hot the model's search ends on code 10 and the transistors' on
+code 9, because the target lies within 0.05 of a code step of code 10 there
+(design notes, section 5), so a small difference in the crossing time moves
+the code by one.
 
 The drift stretch row (3 %) is missed, so the filter must be calibrated at
 power-up at its operating temperature and supply. The search logic passes its
 self-checking bench over all 64 codes and its reset test, and the OpenROAD
-flow of kf_cal on sky130_fd_sc_hd gives no violation, 5.27 ns of setup slack
-and 0.099 ns of hold slack over the slow and fast corners with 5 % derate
+flow of kf_cal on sky130_fd_sc_hd gives no violation, 5.66 ns of setup slack
+and 0.112 ns of hold slack over the slow and fast corners with 5 % derate
 (logic and flow benches).
 
 8. Area

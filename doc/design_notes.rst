@@ -320,9 +320,9 @@ separate 16 um^2 copy of the DAC's sum diode through a mirror of 3 um^2
 units, an estimated 4 % sigma of the ramp current against the core's (from
 the device areas and the single-device sigmas of the core bench). k was set with
 the extracted core, whose level copies lower the cutoff at a given I_f by
-about 5 %. The calibrated cutoff is 24.60, 24.03 and 25.88 kHz at tt,
-ss_cold and ff_hot at codes 31, 59 and 9 (response runs, extracted core),
-and every release lies within 0.28 mV of the low node. The spread over the
+about 5 %. The calibrated cutoff is 24.59, 23.93 and 25.88 kHz at tt,
+ss_cold and ff_hot at codes 31, 59 and 9 (response runs of the CI run,
+extracted core), and every release lies within 0.28 mV of the low node. The spread over the
 corners, about 7.5 %, is outside the 1.5 % systematic budget, and its causes
 (the level copies' lag below, and n of the 64:1 span against the core's)
 are not corrected yet.
@@ -791,7 +791,7 @@ cmp are asynchronous and synchronised inside kf_cal, so they carry a 10 ns
 max delay with hold set false. Every output carries a 10 ns max delay from
 its clock edge with the clock tree included, because the ramp's length runs
 from the ramp_rst edge to the cmp sampling edge. Its run gave no violation,
-5.27 ns of setup slack (ramp_rst at the slow corner) and 0.099 ns of hold
+5.66 ns of setup slack (ramp_rst at the slow corner) and 0.112 ns of hold
 slack, at the flow's repair margin of 0.1 ns. Done comes at the 140th edge,
 about 139.7 us after en.
 

@@ -461,9 +461,9 @@ a second reviewer was given the changes that X1 to X3 do not cover.
        margin, and the kick grows with the number of unused legs and with
        vdd.
      - Not changed. ff_hot (code 9, 54 legs dumped, 1.98 V) settles at
-       146.2 us and tt at 145.2 us (powerup bench). The crossings were not
-       run with this change.
-     - calibration_time at the three corners.
+       142.0 us and tt at 141.0 us (powerup bench, 20 start cycles). The
+       fast corners with a cleared last bit are covered by U3.
+     - calibration_time at the three corners; settle_last_bit_cleared.
    * - Y3
      - serious
      - Half-area sources, sinks and g copies raise each copy's current

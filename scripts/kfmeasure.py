@@ -30,8 +30,8 @@ class MeasureError(Exception):
 # ---------------------------------------------------------------------------
 # Input
 # ---------------------------------------------------------------------------
-def read_table(path, columns):
-    """Time and the given value columns of a wrdata file (x y x y ...)."""
+def read_rows(path, width):
+    """Number rows of a whitespace table, each of the given width."""
     if not os.path.isfile(path):
         raise MeasureError(f"no table at {path}")
     rows = []
@@ -44,9 +44,15 @@ def read_table(path, columns):
                 values = [float(word) for word in words]
             except ValueError:
                 raise MeasureError(f"{path}:{number}: not a number row: {line.strip()[:60]}")
-            if len(values) != 2 * columns:
-                raise MeasureError(f"{path}:{number}: {len(values)} columns, expected {2 * columns}")
+            if len(values) != width:
+                raise MeasureError(f"{path}:{number}: {len(values)} columns, expected {width}")
             rows.append(values)
+    return rows
+
+
+def read_table(path, columns):
+    """Time and the given value columns of a wrdata file (x y x y ...)."""
+    rows = read_rows(path, 2 * columns)
     if len(rows) < 8:
         raise MeasureError(f"{path}: {len(rows)} rows, too few to measure")
     table = np.array(rows)
@@ -321,24 +327,12 @@ def echoed(log, names):
 # Search target
 # ---------------------------------------------------------------------------
 def read_numbers(path, columns):
-    """Rows of a plain whitespace table with the given number of columns."""
-    if not os.path.isfile(path):
-        raise MeasureError(f"no table at {path}")
-    rows = []
-    with open(path) as handle:
-        for number, line in enumerate(handle, 1):
-            words = line.split()
-            if not words:
-                continue
-            try:
-                values = [float(word) for word in words]
-            except ValueError:
-                raise MeasureError(f"{path}:{number}: not a number row: {line.strip()[:60]}")
-            if len(values) != columns or not all(math.isfinite(value) for value in values):
-                raise MeasureError(f"{path}:{number}: expected {columns} finite numbers")
-            rows.append(values)
+    """Finite rows of a plain whitespace table with the given number of columns."""
+    rows = read_rows(path, columns)
     if not rows:
         raise MeasureError(f"{path}: no rows")
+    if not all(math.isfinite(value) for row in rows for value in row):
+        raise MeasureError(f"{path}: holds nan or inf")
     return rows
 
 
