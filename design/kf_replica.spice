@@ -100,11 +100,11 @@ xvcoff  vcas      cal_off   vss       vss       sky130_fd_pr__nfet_01v8     w=0.
 *   w0 = 2 pi 25 kHz and t_d = 0.27 us (comp_delay bench) give 1.684.
 *   C_x/C = 1.7 % at tt: the ramp node's load beyond the capacitor and the
 *   matched load (switches), which slows the ramp.
-*   s: the search keeps the largest code not yet crossed, so it lands up to
-*   one DAC step (0.8 to 1.4 %) below the ramp's target. The ramp capacitor
-*   puts that band midway between the limits at the lowest target (ss,
-*   1.62 V, 0 C, passives low) and the highest (ff, 1.98 V, 70 C, passives
-*   high).
+*   s = 0.4 %: the search keeps the largest code not yet crossed, so it
+*   lands up to one DAC step (0.8 to 1.4 %) below the ramp's target. The
+*   ramp capacitor is drawn 0.4 % large, which puts that band midway
+*   between the limits at the lowest target (ss, 1.62 V, 0 C, passives low)
+*   and the highest (ff, 1.98 V, 70 C, passives high).
 *   p, about 5 %: the extracted core's level copies lower its cutoff
 *   at a given I_f, and the replica does not see them.
 * A new t_d or comparator input changes k through the split count only.
