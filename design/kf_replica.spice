@@ -96,15 +96,12 @@ xvcoff  vcas      cal_off   vss       vss       sky130_fd_pr__nfet_01v8     w=0.
 * sources (kf_integ, kf_split, kf_diff), so their mismatch is that of any
 * core unit.
 *
-* k = ln 64 / (w0 (16 us - t_d)) x (1 + C_x/C) / (1 + s) / (1 + p)
+* k = ln 64 / (w0 (16 us - t_d)) x (1 + C_x/C) / (1 + s/2) / (1 + p)
 *   w0 = 2 pi 25 kHz and t_d = 0.27 us (comp_delay bench) give 1.684.
 *   C_x/C = 1.7 % at tt: the ramp node's load beyond the capacitor and the
 *   matched load (switches), which slows the ramp.
-*   s = 0.4 %: the search keeps the largest code not yet crossed, so it
-*   lands up to one DAC step (0.8 to 1.4 %) below the ramp's target. The
-*   ramp capacitor is drawn 0.4 % large, which puts that band midway
-*   between the limits at the lowest target (ss, 1.62 V, 0 C, passives low)
-*   and the highest (ff, 1.98 V, 70 C, passives high).
+*   s/2 = 0.56 %: the search keeps the largest code not yet crossed, so it
+*   lands half a DAC step (1.1 %) low on average.
 *   p, about 5 %: the extracted core's level copies lower its cutoff
 *   at a given I_f, and the replica does not see them.
 * A new t_d or comparator input changes k through the split count only.
@@ -297,7 +294,8 @@ xshortp ramp      short_n   floor     vdd       sky130_fd_pr__pfet_01v8_lvt w=1 
 * Ramp node
 * ---------------------------------------------------------------------------
 
-xrampc  ramp      floor                         sky130_fd_pr__cap_mim_m3_1  w=68.72 l=68.72                                    $ 9.48 pF: the core's 10 pF and 0.22 pF of its extracted wiring, less the 0.78 pF of the comparator's input, 0.4 % up for the rounding band (s)
+xrampc  ramp      floor                         sky130_fd_pr__cap_mim_m3_1  w=67.76 l=67.76                                    $ 9.23 pF: the core's 10 pF less the 0.78 pF of the comparator's input
+cwire   ramp      floor                         0.22p                                                                            $ the core node's extracted wiring and well load, in kind, so that it holds over the MIM corners
 
 * The core state nodes carry about 0.45 pF of exponential-device gate
 * capacitance besides 10 pF, so an equal pfet_01v8 gate load is placed here

@@ -32,7 +32,7 @@ module kf_model #(
 
   // replica ramp and threshold
   parameter real K_RAMP            = 34.0 / 21.0,
-  parameter real C_RAMP            = 10.26e-12,
+  parameter real C_RAMP            = 10.22e-12,
   parameter real N_THRESHOLD       = 2.2,
   parameter real N_THRESHOLD_SLOPE = 0.0,
   parameter real THRESHOLD_RATIO   = 64.0,
