@@ -74,7 +74,8 @@ The analog top kologfilter and the logic kf_cal have the pins below.
      - 1 MHz clock
    * - done
      - output of kf_cal
-     - high once the code is set, 140 us after en
+     - high once the code is set, 139 to 140 us after en by the phase of en
+       against the clock
 
 3. Operating conditions
 =======================
@@ -140,14 +141,14 @@ the response bench of the CI run (extracted core).
 
 The search keeps the largest code whose ramp has not crossed, so the
 cutoff lands up to one code step (0.8 to 1.4 %) below the replica's target.
-For any iptat the calibrated cutoff stays within 23.56 to 26.45 kHz at the
+For any iptat the calibrated cutoff stays within 23.52 to 26.26 kHz at the
 three corners and at the crossings of supply, temperature and passives
 (``make targets``, a design run on the extracted core, design notes,
 section 5).
 
 Over 16 mismatch samples at tt the calibrated cutoff runs from 23.09 to
 26.41 kHz (3.2 % sigma), and one sample lies outside 25 kHz within 6 %. A
-run of 48 samples of another seed gives 5.0 % sigma at tt and 5.2 % at
+run of 48 samples of another seed gives 4.5 % sigma at tt and 4.9 % at
 ss_cold (design notes, section 6).
 
 5. Specification rows
@@ -224,11 +225,11 @@ supply cannot carry, so it stays missed by design.
 
 The search's end cases run in their own configuration
 (signoff/kologfilter_search.toml, same CI run). With iptat stepped across
-the code change nearest its value, the cutoff runs from 23.56 kHz at ss,
-1.62 V, 0 C with the passives low to 26.42 kHz at ff, 1.98 V, 70 C with the
+the code change nearest its value, the cutoff runs from 23.53 kHz at ss,
+1.62 V, 0 C with the passives low to 26.24 kHz at ff, 1.98 V, 70 C with the
 passives high. With the last ramp clearing its bit, en 20 ns after a clock
-edge and a DC input of I_Q, the output settles 146.0 us after en at ff_hot
-and 147.0 us at ff, 1.98 V, 0 C.
+edge and a DC input of I_Q, the output settles 145.4 us after en at ff,
+1.62 V, 70 C, 146.0 us at ff_hot and 147.0 us at ff, 1.98 V, 0 C.
 
 6. Supply current, offset and noise
 ===================================

@@ -299,15 +299,14 @@ and high nodes through one nfet follower that is time-shared between them,
 so the follower's VGS cancels. The threshold pair, its copy and the
 replica's nfet lines take core units from pb.
 
-The ramp capacitor is the core's 10 pF plus 0.22 pF, the mean wiring and
-well capacitance that extraction finds on a core state node, less the
-0.78 pF that the comparator's input adds, and the ramp node carries the
-matched gate load of the exponential devices. The search keeps the largest
+The ramp capacitor is the core's 10 pF less the 0.78 pF that the
+comparator's input adds, and the ramp node carries the matched gate load of
+the exponential devices and 0.22 pF of wiring load, the mean wiring and
+well capacitance that extraction finds on a core state node. The wiring
+share is held as wiring rather than as MIM area, because the MIM moves by
+11 % with its corner and the wiring does not. The search keeps the largest
 code whose ramp has not crossed, so the cutoff lands up to one DAC step
-below the ramp's target, 1.2 % near code 18 and 0.8 % near code 60. The
-capacitor is drawn 0.4 % above that sum, so that the band of one step sits
-midway between the limits at the lowest target (ss, 1.62 V, 0 C, passives
-low) and the highest (ff, 1.98 V, 70 C, passives high). Its lower plate follows a copy
+below the ramp's target, 1.2 % near code 18 and 0.8 % near code 60. Its lower plate follows a copy
 of the low node through a flipped follower, so a low node still settling
 after a code step moves the ramp with it.
 
@@ -320,9 +319,9 @@ separate 16 um^2 copy of the DAC's sum diode through a mirror of 3 um^2
 units, an estimated 4 % sigma of the ramp current against the core's (from
 the device areas and the single-device sigmas of the core bench). k was set with
 the extracted core, whose level copies lower the cutoff at a given I_f by
-about 5 %. The calibrated cutoff is 24.59, 23.93 and 25.88 kHz at tt,
-ss_cold and ff_hot at codes 31, 59 and 9 (response runs of the CI run,
-extracted core), and every release lies within 0.28 mV of the low node. The spread over the
+about 5 %. The calibrated cutoff is 24.59, 23.75 and 25.88 kHz at tt,
+ss_cold and ff_hot at codes 31, 58 and 9 (``make targets``, extracted
+core). The spread over the
 corners, about 7.5 %, is outside the 1.5 % systematic budget, and its causes
 (the level copies' lag below, and n of the 64:1 span against the core's)
 are not corrected yet.
@@ -512,55 +511,60 @@ step. The table below comes from its run on this tree (extracted core).
    * - tt
      - 31
      - 24.59
-     - 24.82
-     - 24.56
+     - 24.72
+     - 24.46
    * - ss_cold
-     - 59
+     - 58
+     - 23.75
      - 23.93
-     - 24.06
-     - 23.87
+     - 23.73
    * - ff_hot
      - 9
      - 25.88
-     - 26.23
-     - 25.87
+     - 26.19
+     - 25.83
    * - ss_cold_hv
-     - 56
-     - 24.61
-     - 24.66
-     - 24.46
+     - 55
+     - 24.40
+     - 24.52
+     - 24.31
    * - ff_hot_lv
      - 13
      - 26.15
-     - 26.20
-     - 25.86
+     - 26.17
+     - 25.83
    * - ss_passives_low
      - 18
      - 23.61
-     - 23.85
-     - 23.56
+     - 23.81
+     - 23.52
    * - ff_passives_high
      - 47
      - 26.22
-     - 26.45
-     - 26.21
+     - 26.26
+     - 26.02
 
-The cutoff after calibration therefore stays within 23.56 to 26.45 kHz for
-any iptat at these corners, 0.25 % and 0.19 % inside the limits.
+The cutoff after calibration therefore stays within 23.52 to 26.26 kHz for
+any iptat at these corners, 0.10 % and 0.9 % inside the limits. The lower
+end has little margin. The targets still spread by 10 % over the corners,
+about 9 % of it between ss_cold and ff_hot, from the level copies' lag and
+the threshold's n against the core's (section 3), and about 0.5 % between
+the MIM corners at one transistor corner, which no term found so far
+explains.
+
 signoff/kologfilter_search.toml runs the whole search where it ends worst.
 At ss_passives_low and ff_passives_high iptat is stepped across the code
-change nearest its value, and at ff 1.98 V 0 C and ff_hot iptat is set so
-that the search clears its last bit, with en 20 ns after a clock edge and a
-DC input of I_Q.
+change nearest its value, and at ff 1.98 V 0 C, ff_hot and ff 1.62 V 70 C
+iptat is set so that the search clears its last bit, with en 20 ns after a
+clock edge and a DC input of I_Q.
 
 6. Mismatch runs
 ================
 
 ``make mismatch`` runs the response bench over 48 samples of another draw
 than CI's (seed 48) at tt and at ss_cold, on the extracted core. Its run on
-the tree with the ramp current from core units on pb (before the splitter's
-follower went to a fifth of its density, which moves neither row) gave the
-figures below; it ends with an error because the rows are missed.
+this tree gave the figures below; it ends with an error because the rows
+are missed.
 
 .. list-table::
    :header-rows: 1
@@ -569,28 +573,30 @@ figures below; it ends with an error because the rows are missed.
      - tt
      - ss_cold
    * - Cutoff mean, sigma (kHz)
-     - 24.38, 1.21 (5.0 %)
-     - 23.63, 1.22 (5.2 %)
+     - 24.54, 1.12 (4.5 %)
+     - 23.66, 1.15 (4.9 %)
    * - Cutoff range (kHz), samples outside 23.5 to 26.5
-     - 21.83 to 27.49, 13
-     - 20.98 to 26.84, 21
+     - 22.62 to 26.79, 14
+     - 21.44 to 25.92, 21
    * - Gain mean, sigma (dB)
-     - 0.16, 0.39
-     - -0.10, 0.44
+     - 0.11, 0.46
+     - -0.16, 0.51
    * - Gain range (dB), samples outside 0.5 dB
-     - -0.89 to 1.15, 8
-     - -1.32 to 0.96, 11
+     - -0.92 to 1.26, 13
+     - -1.28 to 1.10, 15
    * - Codes
-     - 22 to 39
-     - 48 to 63
+     - 24 to 39
+     - 50 to 63
 
 The random part is about 5 % sigma, against the 1.2 % budget, and is led
 by the level copies of the core (section 2.5); the 16 samples of CI's draw
-gave 3.5 %, lower than the 18 % uncertainty of a 16-sample sigma
-explains, so CI's draw understates the spread.
-The gain sigma fell from 0.52 to 0.39 dB at tt with the node-1 copies at
-I_f/2 and the single-half exponential units. At ss_cold 9 of the 48
-samples end on code 63, so the trim range runs out there as well.
+give 3.2 %, lower than the 18 % uncertainty of a 16-sample sigma
+explains, so CI's draw understates the spread. At ss_cold 13 of the 48
+samples end on code 63, so the trim range runs out there as well. The
+earlier run of this draw, on the tree before the splitter's follower went
+to a fifth of its density, gave 0.39 and 0.44 dB of gain sigma, and the 16
+samples of CI's draw give 0.37 dB both before and after the changes of
+this round.
 
 7. Rows still open
 ==================
@@ -1090,12 +1096,15 @@ vlnggen named its library ".so"
 Rounding band below the lower limit at the slowest crossing
   At ss, 1.62 V, 0 C with the passives low, iptat just past a code change
   left the cutoff at 23.48 kHz (code 17). The ramp's target sat near
-  23.76 kHz there, and k allowed only half a step of rounding on average,
-  while the search can land a whole step (1.2 %) low. Moving 0.4 pF of the
-  ramp's MIM to pfet gate load cancelled the passives' share of the spread
-  but added a process share of about the same size, so it was not kept. The
-  ramp capacitor is now 0.4 % larger, which centres the band between the
-  crossings with the lowest and the highest target.
+  23.76 kHz there, and the search can land a whole step (1.2 %) below it.
+  Moving 0.4 pF of the ramp's MIM to pfet gate load cancelled the MIM
+  corner's share of the spread but added a process share of about the same
+  size, so it was not kept. A ramp capacitor 0.4 % large centred the band
+  between the extreme crossings, but it was an offset chosen to centre the
+  corners, which the plan rules out, so it was taken out again. The ramp had
+  carried the core node's 0.22 pF of wiring as MIM area, which follows the
+  MIM corner while the wiring does not. It now carries that share as wiring,
+  which raised the lowest cutoff to 23.52 kHz.
 
 Output settled after 150 us when the last bit was cleared
   With en just after a clock edge and the last ramp clearing its bit, the

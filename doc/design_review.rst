@@ -645,9 +645,9 @@ circuit or its documents rather than by a reviewer of the plan.
      - minor
      - The search can land one DAC step below its target, leaving
        23.48 kHz at ss, 1.62 V, 0 C, passives low.
-     - Ramp capacitor 0.4 % larger, centring the rounding band between the
-       extreme crossings.
-     - cutoff_iptat_step (signoff/kologfilter_search.toml).
+     - The ramp carries the core node's wiring share as wiring, not MIM,
+       raising the lowest cutoff to 23.52 kHz.
+     - cutoff_iptat_step (signoff/kologfilter_search.toml), make targets.
    * - U3
      - minor
      - A cleared last bit, with en just after a clock edge, settled 150.5
@@ -655,3 +655,47 @@ circuit or its documents rather than by a reviewer of the plan.
      - The search starts four cycles sooner, so done comes at the 140th
        edge.
      - settle_last_bit_cleared (signoff/kologfilter_search.toml).
+
+9. Review of the fifth round of changes
+=======================================
+
+The shorter start window, a ramp capacitor drawn 0.4 % large for the
+search's rounding, and the configuration of the search's end cases were
+reviewed from the specification, the plan and a list of the changes, with
+no access to the tree, by hand arithmetic and with no simulation.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - Severity
+     - Failing case
+     - Fix or reason for none
+     - Covered by
+   * - V1
+     - serious
+     - ss_cold keeps code 59 at 4.3 % below 25 kHz, so a sample 1.8 % lower
+       misses, about 9 % of samples at the 1.3 % random budget. The 0.4 %
+       ramp offset centres the corners, which the plan rules out.
+     - The offset was taken out, and the wiring share of the ramp node is
+       held as wiring. The 9 % spread of the targets between ss_cold and
+       ff_hot is not corrected, so the mismatch rows stay open.
+     - cutoff_mismatch (signoff/pending), make mismatch.
+   * - V2
+     - minor
+     - At ss_cold the target code 59.7 leaves 2.7 % of trim to code 63
+       against the plan's 7 %, so a sample that needs more current pins at
+       code 63.
+     - Not fixed. Re-centring the DAC's unit moves every code and the
+       crossing arithmetic with it. The target code is now 58.9 (3.3 %
+       left), and make mismatch counts the samples at code 63.
+     - make mismatch (design notes, section 6).
+   * - V3
+     - minor
+     - done falls 139.0 to 140.0 us after en by the phase of en, but the
+       three corners report 139.5 us from one phase. The fast and hot
+       corner at 1.62 V was not run with a cleared last bit.
+     - done is stated as 139.5 to 140.0 us. The search configuration runs
+       en 20 ns after an edge (done at 140.0 us) and now includes ff,
+       1.62 V, 70 C.
+     - settle_last_bit_cleared.
