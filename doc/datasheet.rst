@@ -132,8 +132,8 @@ the response bench of the CI run (extracted core).
      - 24.59
    * - ss_cold
      - 18.77
-     - 59
-     - 23.93
+     - 58
+     - 23.75
    * - ff_hot
      - 33.42
      - 9
@@ -146,7 +146,7 @@ three corners and at the crossings of supply, temperature and passives
 (``make targets``, a design run on the extracted core, design notes,
 section 5).
 
-Over 16 mismatch samples at tt the calibrated cutoff runs from 23.09 to
+Over 16 mismatch samples at tt the calibrated cutoff runs from 22.86 to
 26.41 kHz (3.2 % sigma), and one sample lies outside 25 kHz within 6 %. A
 run of 48 samples of another seed gives 4.5 % sigma at tt and 4.9 % at
 ss_cold (design notes, section 6).
@@ -168,12 +168,12 @@ from the CI run.
      - Status
    * - -3 dB frequency after calibration
      - 23.5 to 26.5 kHz
-     - 23.93 kHz
+     - 23.75 kHz
      - ss_cold
      - met
    * - -3 dB frequency, 16 mismatch samples
      - 23.5 to 26.5 kHz
-     - 23.09 kHz
+     - 22.86 kHz
      - tt sample 14
      - missed, 1 of 16
    * - Passband gain at 1 kHz
@@ -209,7 +209,7 @@ from the CI run.
      - met
    * - Whole circuit, gain at 25 kHz
      - -3.58 to -2.53 dB
-     - -3.40 dB
+     - -3.48 dB
      - ss_cold
      - met
    * - THD at 8 I_Q (stretch)
@@ -253,17 +253,17 @@ analysis in ngspice.
      - Unit
    * - Quiescent supply current, no input
      - 3.89
-     - 3.87
+     - 3.84
      - 3.98
      - uA
    * - Supply current, DC input of 2 I_Q
      - 4.38
-     - 4.20
+     - 4.17
      - 4.80
      - uA
    * - Supply current, DC input of full scale
      - 5.58
-     - 5.69
+     - 5.64
      - 5.71
      - uA
    * - Output offset current, outp - outn
@@ -273,7 +273,7 @@ analysis in ngspice.
      - nA
    * - Output noise, 1 Hz to 25 kHz
      - 427
-     - 397
+     - 395
      - 465
      - pA rms
    * - Average noise density in that band
@@ -313,9 +313,9 @@ at 27 C is held from 0 to 70 C. These drift figures come from the model.
      - 23.72, 26.42
      - 7.4
    * - ss_cold
-     - 23.93
+     - 23.75
      - 23.91
-     - -0.09
+     - 0.69
      - 23.15, 25.81
      - 7.5
    * - ff_hot
@@ -325,10 +325,10 @@ at 27 C is held from 0 to 70 C. These drift figures come from the model.
      - 24.50, 27.20
      - 7.2
 
-At ff_hot the model's search ends on code 10 and the transistors' on
-code 9, because the target lies within 0.05 of a code step of code 10 there
-(design notes, section 5), so a small difference in the crossing time moves
-the code by one.
+At ss_cold and ff_hot the model's search ends one code above the
+transistors' (59 against 58, 10 against 9), because the targets there lie
+within 0.15 of a code step of the next code (design notes, section 5), so a
+small difference in the crossing time moves the code by one.
 
 The drift stretch row (3 %) is missed, so the filter must be calibrated at
 power-up at its operating temperature and supply. The search logic passes its

@@ -458,7 +458,7 @@ on this tree, with the core extracted from its layout.
      - ss_passives_low
      - ff_passives_high
    * - Whole filter: code, cutoff (kHz)
-     - 56, 24.61
+     - 55, 24.40
      - 13, 26.15
      - 18, 23.61
      - 47, 26.22
@@ -468,9 +468,9 @@ on this tree, with the core extracted from its layout.
      - -0.21
      - 0.33
    * - Largest ramp residue at a release (uV)
-     - 172
-     - 470
-     - 240
+     - 174
+     - 467
+     - 239
      - 274
    * - Block gains: kf_split, kf_integ, kf_diff (dB)
      - 0.01, -0.31, -0.17
@@ -478,10 +478,10 @@ on this tree, with the core extracted from its layout.
      - 0.01, -0.36, -0.17
      - 0.01, 0.05, -0.15
    * - Comparator delay (ns), current (uA)
-     - 263, 2.72
-     - 266, 2.71
-     - 252, 2.58
-     - 269, 2.77
+     - 261, 2.72
+     - 268, 2.71
+     - 253, 2.58
+     - 268, 2.77
    * - DAC span (max/min of nominal), DNL (LSB)
      - 1.39/0.70, 0.04
      - 1.40/0.70, 0.05
@@ -704,8 +704,11 @@ and nb as loads), whose code the whole filter's .ac then measures. The ramp
 capacitance is an effective figure, fitted so that the model's ramp crosses
 where the transistors' did at code 31.
 
-The figures below come from `signoff sim signoff/kologfilter.toml model`
-at each corner, with the extracted core.
+The figures below come from the model bench of the CI run at each corner,
+with the extracted core. At ss_cold and ff_hot the model's search ends one
+code above the transistors', because the targets there lie within 0.15 of
+a code step of the next code (section 5), so a small difference in the
+crossing time moves the code by one.
 
 .. list-table::
    :header-rows: 1
@@ -716,16 +719,16 @@ at each corner, with the extracted core.
      - ff_hot
    * - Transistors: code, cutoff (kHz)
      - 31, 24.592
-     - 59, 23.934
+     - 58, 23.748
      - 9, 25.884
    * - Model: code, cutoff (kHz)
      - 31, 24.602
      - 59, 23.911
-     - 9, 25.880
+     - 10, 26.209
    * - cutoff_error_pct
      - 0.04
-     - -0.09
-     - -0.02
+     - 0.69
+     - 1.26
    * - Core n, threshold n
      - 2.43, 2.19
      - 2.85, 2.26
@@ -737,11 +740,11 @@ at each corner, with the extracted core.
    * - Model cutoff at 0, 27, 70 C with the code of 27 C (kHz)
      - 23.72, 24.60, 26.42
      - 23.15, 24.02, 25.81
-     - 24.19, 25.07, 26.87
+     - 24.50, 25.38, 27.20
    * - drift_pct (stretch row, 3 % max)
      - 7.39
      - 7.45
-     - 7.20
+     - 7.17
 
 The drift row is missed at every corner. With the code held, iptat over
 V_T stays fixed, but the core's effective n falls as temperature rises, so
@@ -827,8 +830,8 @@ reader widths against the kit's narrow-channel shift.
 The level copies lag by about 5 degrees per integrator at w0, which peaks
 the high-Q pair (Q of 2.18) by 12 dB. The b, a0 and b3 devices are drawn 26
 to 32 % above the ratios to make up for it. The figures below come from
-`signoff sim signoff/kologfilter4.toml response4 powerup4` at the three
-corners (schematic with estimated wire loads).
+the CI run of signoff/kologfilter4.toml at the three corners (schematic
+with estimated wire loads).
 
 .. list-table::
    :header-rows: 1
@@ -840,12 +843,12 @@ corners (schematic with estimated wire loads).
      - Row
    * - Calibrated code
      - 31
-     - 59
+     - 58
      - 9
      -
    * - Band edge (kHz)
      - 28.91
-     - 28.87
+     - 28.59
      - 28.92
      - 23.5 to 26.5, missed
    * - Passband ripple (dB)
@@ -860,11 +863,11 @@ corners (schematic with estimated wire loads).
      - within 0.5, met
    * - Supply current, quiescent (uA)
      - 6.01
-     - 6.09
+     - 6.04
      - 6.05
      - 5.7 max, missed
 
-The calibration holds the band edge to 0.2 % over the corners, so the miss
+The calibration holds the band edge to 1.2 % over the corners, so the miss
 is systematic. The oversized readers that hold the Q also move the band
 edge up by about 15 %. Integrating capacitors of 11.6 pF for the same k
 (one run at the three corners) lowered the lag's share of the response, the

@@ -51,8 +51,8 @@ three corners, or over the mismatch samples where the row has them.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
-| Cutoff after calibration | 23.5 to 26.5 kHz | 23.93 to 25.88 kHz | ss_cold to ff_hot | met |
-| Cutoff, 16 mismatch samples | 23.5 to 26.5 kHz | 23.09 to 26.41 kHz, 3.2 % sigma | tt | missed (1 of 16) |
+| Cutoff after calibration | 23.5 to 26.5 kHz | 23.75 to 25.88 kHz | ss_cold to ff_hot | met |
+| Cutoff, 16 mismatch samples | 23.5 to 26.5 kHz | 22.86 to 26.41 kHz, 3.2 % sigma | tt | missed (1 of 16) |
 | Passband gain at 1 kHz | -0.5 to 0.5 dB | 0.28 dB | ff_hot | met |
 | Passband gain, 16 mismatch samples (own row) | -0.5 to 0.5 dB | -0.61 to 0.76 dB, 0.37 dB sigma | tt | missed (4 of 16) |
 | THD at full scale, 1 kHz | -40 dBc max | -44.4 dBc | ff_hot | met |
@@ -61,7 +61,7 @@ three corners, or over the mismatch samples where the row has them.
 | Calibration and settling | 150 us max | 142.0 us | ff_hot | met |
 | Supply current, quiescent | 4 uA max | 3.89 uA | tt | met |
 | Whole circuit, gain at 25 kHz, typical | -3.58 to -2.53 dB | -3.18 dB | tt | met |
-| Whole circuit, gain at 25 kHz | -3.58 to -2.53 dB | -3.40 to -2.76 dB | all corners | met |
+| Whole circuit, gain at 25 kHz | -3.58 to -2.53 dB | -3.48 to -2.76 dB | all corners | met |
 | Comparator offset sigma, 16 samples (own row) | 1 mV max | 0.53 mV | tt | met |
 | pb loop phase margin (own row) | 45 deg min | 65.9 deg | tt | met |
 | Splitter follower phase margin (own row) | 45 deg min | 47.5 deg | tt | met |
@@ -73,8 +73,9 @@ three corners, or over the mismatch samples where the row has them.
 | Logic flow, routing and DRC violations | 0 | 0 | | met |
 | Logic flow, setup and hold slack, slow and fast, 5 % derate | 0 ns min | 5.66 and 0.112 ns | | met |
 
-The calibrated codes are 59, 31 and 9 at ss_cold, tt and ff_hot, and done
-comes 139.5 us after en. The
+The calibrated codes are 58, 31 and 9 at ss_cold, tt and ff_hot, and done
+comes 139.5 us after en in these runs (139 to 140 us by the phase of en
+against the clock). The
 supply current with a DC input of 2 I_Q is 4.38 uA at tt. The planted b1
 fault and the planted 32:1 threshold fault are caught by the typical
 function row, the planted layout fault of kf_integ by its LVS, and the
@@ -85,16 +86,17 @@ datasheet is doc/datasheet.rst.
 signoff/kologfilter_search.toml, in the same CI run, runs the search where
 it ends worst. With iptat stepped across the code change nearest its value
 at ss, 1.62 V, 0 C, passives low and at ff, 1.98 V, 70 C, passives high,
-the cutoff runs from 23.56 to 26.42 kHz (met). With the last ramp clearing
-its bit at ff_hot and at ff, 1.98 V, 0 C, en 20 ns after a clock edge and a
-DC input of I_Q, the output settles 146.0 and 147.0 us after en (met).
+the cutoff runs from 23.53 to 26.24 kHz (met). With the last ramp clearing
+its bit at ff_hot, at ff, 1.98 V, 0 C and at ff, 1.62 V, 70 C, en 20 ns
+after a clock edge and a DC input of I_Q, the output settles 146.0, 147.0
+and 145.4 us after en (met).
 
 The fourth-order 0.1 dB Chebyshev version (design/kologfilter4.spice,
 signoff/kologfilter4.toml, schematic) calibrates at every corner, with
-codes 31, 59 and 9, and its own rows run in the same CI run: gain at 1 kHz
--0.19 to +0.31 dB (met), band edge 28.87 to 28.92 kHz against 23.5 to
+codes 31, 58 and 9, and its own rows run in the same CI run: gain at 1 kHz
+-0.19 to +0.31 dB (met), band edge 28.59 to 28.92 kHz against 23.5 to
 26.5 kHz, passband ripple 0.40 to 0.99 dB against 0.5 dB, and supply
-current 6.01 to 6.09 uA against 5.7 uA (all three missed, listed in
+current 6.01 to 6.05 uA against 5.7 uA (all three missed, listed in
 signoff/pending).
 
 The drawn blocks each pass DRC, LVS and their gain row alone at the three
@@ -106,8 +108,8 @@ corners in the same CI run.
 | kf_integ | 67 629 | -0.38 |
 | kf_diff | 9 342 | -0.17 |
 
-The layouts are shown in doc/plots/BLOCK_layout.png. The CI run took 28.4
-minutes of wall time on 8 cores and 171 minutes of CPU time, with nothing
+The layouts are shown in doc/plots/BLOCK_layout.png. The CI run took 27.0
+minutes of wall time on 8 cores and 160 minutes of CPU time, with nothing
 else running on the machine. The longest single bench runs are the tone
 benches (distortion and system), about 4 minutes each at tt, and every
 run that calibrates takes over 2 minutes, more than the 60 s aimed at.
