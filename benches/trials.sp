@@ -34,9 +34,6 @@ repeat 6
   let trial_code = trial_code + 4*(bit2 gt vhalf) + 2*(bit1 gt vhalf) + (bit0 gt vhalf)
   let rise = 0
   meas tran rise when v(cmp)=$&vhalf rise=1 from=$&release to=$&window_end
-  if rise lt release
-    let rise = 0
-  end
   if trial eq 1
     echo "$&trial_code $&release $&rise $&sample" > trials.txt
   else

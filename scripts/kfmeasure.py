@@ -7,9 +7,10 @@
 Each command reads a table written by ngspice's wrdata (time and value
 columns in pairs), or for the target command the rows that
 benches/trials.sp echoes, and prints figures as "name = number". A missing,
-empty or garbled table raises an error and exits non-zero. The pb-loop and split-loop
-commands run their own deck first, on a copy of kf_dac whose pb amplifier
-output is cut open, or of kf_split whose follower loop is cut open.
+empty or garbled table raises an error and exits non-zero. The pb-loop and
+split-loop commands run their own deck first, on a copy of kf_dac whose pb
+amplifier output is cut open, or of kf_split whose follower loop is cut
+open.
 """
 
 import argparse
