@@ -108,8 +108,8 @@ corners in the same CI run.
 | kf_integ | 67 629 | -0.38 |
 | kf_diff | 9 342 | -0.17 |
 
-The layouts are shown in doc/plots/BLOCK_layout.png. The CI run took 27.0
-minutes of wall time on 8 cores and 160 minutes of CPU time, with nothing
+The layouts are shown in doc/plots/BLOCK_layout.png. The CI run took 27.9
+minutes of wall time on 8 cores and 165 minutes of CPU time, with nothing
 else running on the machine. The longest single bench runs are the tone
 benches (distortion and system), about 4 minutes each at tt, and every
 run that calibrates takes over 2 minutes, more than the 60 s aimed at.
